@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases by hand from the kit's model files and ran no simulation. A second reading of
+the plan added three cases on the power-up order (R1 to R3). Each finding below names the row
+or bench that covers it. The figures of those rows are in the results table of the README and
+in ``signoff/pending`` where they are not met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The npn13G2 zero-TC voltage is near 1.04 to 1.09 V, so no R2/R3 alone gives both
+       1.2 V and a small box.
+     - fatal
+     - R2/R3 set for zero TC of VREF itself (3.2, because Ra times the core current adds a
+       PTAT term), and the rppd divider Ra/Rb lifts VREF to 1.200 V.
+     - rows vref_tc_typical and function_typical, bench core (V(C) and VREF against
+       temperature)
+   * - 2
+     - One npn instance per side puts 28 mV (one sigma) of VBE mismatch on VREF.
+     - fatal
+     - Q1 is 24 instances and Q2 is 192, each its own npn13G2 with Nx = 1.
+     - rows vref_initial and vref_tc (8 samples at every corner). The 64-sample core run is
+       not built yet.
+   * - 3
+     - With the output switch open the 10 pF discharges into the core, VREF falls, and a REL
+       taken from VREF resets the logic.
+     - fatal
+     - While CAL is high the keeper IK (matched to the core current over temperature) holds
+       VREF and the kicker is off. REL comes from the bias sense, the AVDD monitor and the
+       DVDD detector, never from VREF.
+     - rows rel_steady (powerup.rel_falls) and vref_held_in_cal
+       (powerup.vref_cal_drop_mv), at every corner
+   * - 4
+     - A sign-only search truncates, so the residual reaches a full LSB.
+     - serious
+     - The half-step unit of trim_dac is on while CAL is high, so the search rounds to the
+       nearest code.
+     - row offset_residual. The model row residual_offset_model is not built yet.
+   * - 5
+     - With the output switch open the second stage carries the core's current too, so the
+       comparator trips at another level than the closed loop.
+     - serious
+     - While CAL is high the sink IS takes the core current from VOA, and the latch compares
+       VOA with the kept VREF.
+     - row cmp_matches_loop (dac.cmp_loop_diff_mv)
+   * - 6
+     - On a slow ramp REL can rise near 1.3 to 1.5 V of AVDD, where the tail and the DAC are
+       short of headroom.
+     - serious
+     - REL also needs AVDD above 2.45 V, with hysteresis.
+     - row rel_low_at_2v3 (startup.rel_low_v) and row startup_slow_ramp. The 1 ms powerup
+       with the logic is case R3 below.
+   * - 7
+     - With late DVDD or a late clock the logic wakes in a random state and the up-shifters
+       float.
+     - serious
+     - REL also needs DVDD good, sensed on the AVDD side. REL low clears the logic at once
+       and its rise passes a two-stage synchronizer. Every up-shifter gives its reset value
+       while DVDD is absent (TRIM5 through an inverter and a swapped shifter).
+     - benches lvl and startup_block. The reset test in Icarus and the powerups with DVDD or
+       the clock 20 us late are not built yet.
+   * - 8
+     - Two clocks a bit with registered outputs leave no time for the latch.
+     - serious
+     - STB comes from a falling-edge register in the middle of the integrate clock, and CMP is
+       read at the next rising edge, which applies the next trial code under EQ.
+     - row ready_time. The logic bench is not built yet.
+   * - 9
+     - The level shifters are never run at ss, -40 C, AVDD 3.6 V with DVDD 1.08 V.
+     - serious
+     - A crossing bench of the shifters with a kit-buffer driver and a real load.
+     - bench lvl_cross (the DVDD floor of the shifters)
+   * - 10
+     - The loop figures were optimistic, 52.9 to 54 dB at 1 kHz at a 0.5 MHz crossover.
+     - minor
+     - Crossover at 0.7 MHz or more and an op-amp gain near 90 dB, gains recomputed with the
+       divider.
+     - rows phase_margin, psrr_1k, loop_gain_1k and loop_crossover (bench stb)
+   * - 11
+     - A PTAT DAC step drifts 3% or more over temperature, which fills the TC box.
+     - serious
+     - The DAC current is a bandgap-like voltage over rppd of the same kind as R_S.
+     - rows dac_lsb and dac_lsb_drift (dac.lsb_drift_pct)
+   * - R1
+     - A DVDD-good detector without a set threshold lets the search run at 0.7 V of DVDD with
+       dead shifters, and the code that is left holds with READY high.
+     - serious
+     - The DVDD-good threshold lies below 1.08 V and above the lowest DVDD at which the
+       shifters and kit cells work, at every corner.
+     - rows dvdd_good_threshold and shifter_floor (benches startup_block and lvl_cross),
+       with both rails on 1 ms ramps at ss, -40 C, 3.6 V and 1.08 V
+   * - R2
+     - An AVDD monitor referred to the uncalibrated VREF can sit at 2.91 V or 1.99 V for a
+       four-sigma part.
+     - serious
+     - The monitor has its own reference, IBS through rppd and an npn diode, independent of
+       VREF and of the code.
+     - rows avdd_monitor_rise and avdd_monitor_fall (bench startup_block, 8 samples)
+   * - R3
+     - With DVDD and the clock up before AVDD, a level-down shifter made of two inverters
+       reads REL high while AVDD is absent.
+     - serious
+     - lvldn is a NAND of its input and VDDH, so its output is low without AVDD, and the
+       start-up pulls REL low from as low an AVDD as its devices conduct.
+     - row rel_low_avdd_ramp (bench startup_block) and the powerup with a 1 ms AVDD ramp
+       under DVDD and clock (bench powerup_avdd_late)
