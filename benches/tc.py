@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Box TC of VREF: a powerup at 27 C gives the code, a sweep holds it over temperature."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = pathlib.Path.cwd()
+
+
+def deck(source, temp=None, extra=()):
+    """The bench deck with the corner's header and cells in place of its title line."""
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+    if temp is not None:
+        header = [line for line in header if not line.lower().startswith(".temp")]
+        header.append(f".temp {temp}")
+    body = (ROOT / source).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines = [body[0], *header, f".include {os.environ['SIGNOFF_NETLIST']}", *extra, *body[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, text):
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
+                            capture_output=True, text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+        raise measure.MeasureError(f"{name} run failed, see {name}.log")
+    return log
+
+
+def main():
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+    # code from a powerup at 27 C
+    powerup = run("powerup27", deck("benches/powerup.sp", temp=27))
+    code = measure.code_from_log(powerup)
+
+    # sweep with that code held
+    sweep = workdir / "sweep.txt"
+    sweep_c = workdir / "sweep_c.txt"
+    text = deck("benches/tc_sweep.sp").replace("vcode code 0 32", f"vcode code 0 {code}")
+    text = text.replace("$SWEEP_C", str(sweep_c)).replace("$SWEEP", str(sweep))
+    run("sweep", text)
+    temps, volts = measure.read_sweep(sweep.read_text())
+
+    print(f"code = {code}")
+    print(f"tc_ppm = {measure.box_tc_ppm(temps, volts):.4f}")
+    print(f"vref_min_v = {min(volts):.6f}")
+    print(f"vref_max_v = {max(volts):.6f}")
+    for temp, volt in zip(temps, volts):
+        print(f"vref_at_{temp:+.0f}c = {volt:.6f}".replace("+", "p").replace("-", "m"))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"tc: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,24 @@
+vref against temperature with the trim code held
+
+.include $ROOT/spice/opamp.spice
+.include $ROOT/spice/bgr_ana.spice
+.include $ROOT/benches/static_io.spice
+
+vcode code 0 32
+vcalin calin 0 0
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vddd}
+xana avdd dvdd 0 vref rel cmp trim0 trim1 trim2 trim3 trim4 trim5 cal eq stb bgr_ana
+xio code calin trim0 trim1 trim2 trim3 trim4 trim5 cal eq stb dvdd 0 static_io
+cload vref 0 10p
+
+.nodeset v(vref)=1.2 v(xana.x)=0.62 v(xana.y)=0.62
+.option method=gear reltol=1e-4
+.control
+save vref xana.xcore.c
+dc temp -40 125 15
+wrdata $SWEEP vref
+wrdata $SWEEP_C xana.xcore.c
+.endc
+
+.end
