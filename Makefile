@@ -6,7 +6,7 @@ LOGIC := build/rtl/bgr_cal
 
 LOGIC_NETLIST := build/rtl/bgr_cal.synth.v
 
-.PHONY: all logic synth netlists check-netlists unit powerup tc test clean
+.PHONY: all logic synth netlists check-netlists unit powerup tc powerup-slow powerup-avdd-late test clean
 
 all: logic synth check-netlists
 
@@ -33,10 +33,18 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 powerup: logic
-	$(SIGNOFF) sim signoff/bgr.toml powerup --corner tt
+	$(SIGNOFF) sim signoff/bgr.toml powerup --corner tt --samples 0
 
 tc: logic
-	$(SIGNOFF) sim signoff/bgr.toml tc --corner tt
+	$(SIGNOFF) sim signoff/bgr.toml tc --corner tt --samples 0
+
+# both rails on 1 ms ramps, slow and cold silicon at the high supply and the low logic supply
+powerup-slow: logic
+	$(SIGNOFF) sim signoff/bgr.toml powerup_slow --corner ss_cold --at vdd=3.6 --samples 0
+
+# dvdd and the clock up first, avdd on a 1 ms ramp
+powerup-avdd-late: logic
+	$(SIGNOFF) sim signoff/bgr.toml powerup_slow --corner tt --at tdvdd=1u --samples 0
 
 test: all unit
 	@status=0; \

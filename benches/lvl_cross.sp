@@ -21,13 +21,13 @@ clinv yl_dn 0 5f
 .option method=gear reltol=1e-4
 .control
 save avdd dvdd a_up y_up yb_up a_dn y_dn yb_dn yl_dn
-* Start at the corner's DVDD and step down by 20 mV, at most 16 steps. A step passes when every output
+* Start at the corner's DVDD and step down by 20 mV, at most 40 steps. A step passes when every output
 * reaches 10% of its rails in both states and every delay is under 50 ns.
 let vstart = 0
 let floor = 0
 let found = 0
 let k = 0
-while k < 16
+while k < 40
   if k > 0
     let dv = vstart - 0.02 * k
     alterparam vddd = $&dv

@@ -9,20 +9,8 @@ powerup of the reference with the calibration logic acting
 .model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
 
 * supplies ramp together in 10 us
-vavdd avdd_src 0 pwl(0 0 10u {vdd})
-vdvdd dvdd_src 0 pwl(0 0 10u {vddd})
-ravdd avdd_src avdd 1
-rdvdd dvdd_src dvdd 1
-
-* 1 MHz clock from the chip
-vclk clk_src 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
-rclk clk_src clk 200
-cclk clk 0 10f
-
-xana avdd dvdd 0 vref rel cmp trim0 trim1 trim2 trim3 trim4 trim5 cal eq stb bgr_ana
-xlogic clk rel cmp trim0 trim1 trim2 trim3 trim4 trim5 cal eq stb ready dvdd 0 logic_io
-cload vref 0 10p
-cready ready 0 50f
+.param tavdd=10u tdvdd=10u davdd=0 ddvdd=0 dclk=0
+.include $ROOT/benches/powerup_setup.spice
 
 .option method=gear reltol=1e-4
 .control

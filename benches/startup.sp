@@ -18,7 +18,7 @@ crel rel 0 10f
 .option method=gear reltol=1e-4
 .control
 save vref rel avdd dvdd
-tran 1u 1.2m
+tran 0.1u 1.2m
 meas tran vref_end avg v(vref) from=1.15m to=1.2m
 let window = 0.01*vref_end
 let low_edge = vref_end - window
@@ -34,7 +34,7 @@ echo "rel_end_v = $&rel_end"
 * avdd held at 2.3 v, below the monitor's falling threshold
 alter @vavdd[pwl] = [ 0 0 20u 2.3 ]
 alter @vdvdd[pwl] = [ 0 0 20u $&dvdd_end ]
-tran 1u 200u
+tran 0.1u 200u
 meas tran rel_low_v max v(rel) from=100u to=200u
 meas tran vref_low_v find v(vref) at=200u
 .endc

@@ -11,6 +11,23 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
+STDCELLS = ("sg13g2_buf_1", "sg13g2_inv_1")
+
+
+def stdcells(workdir):
+    """The kit cells that the benches use, copied out of the kit's netlist into the run folder."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    source = kit / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    text = source.read_text()
+    blocks = []
+    for name in STDCELLS:
+        match = re.search(rf"^\.subckt {name}\b.*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise measure.MeasureError(f"{name} not found in {source}")
+        blocks.append(match.group(0))
+    path = workdir / "stdcells.spice"
+    path.write_text("\n".join(blocks) + "\n")
+    return path
 
 
 def deck(source, temp=None, extra=()):
@@ -20,7 +37,8 @@ def deck(source, temp=None, extra=()):
         header = [line for line in header if not line.lower().startswith(".temp")]
         header.append(f".temp {temp}")
     body = (ROOT / source).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    lines = [body[0], *header, f".include {os.environ['SIGNOFF_NETLIST']}", *extra, *body[1:]]
+    cells = stdcells(pathlib.Path(os.environ["SIGNOFF_DIR"]))
+    lines = [body[0], *header, f".include {os.environ['SIGNOFF_NETLIST']}", f".include {cells}", *extra, *body[1:]]
     return "\n".join(lines) + "\n"
 
 

@@ -20,6 +20,7 @@ xnyb YB Y VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps
 
 * wire loads, estimated
 cwn1 n1 VSS 2f
+cwmid mid VSS 1f
 cwn2 n2 VSS 2f
 cwy Y VSS 2f
 cwyb YB VSS 2f

@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each note below records a failure met while the first whole circuit was brought up, its cause
+and the fix that was taken. The figures name the bench and corner of the run that showed them.
+
+Logic clocked twice on every edge
+---------------------------------
+
+The first powerup at tt held CAL high for only six clocks, EQ was never seen high, and STB stayed
+high through the whole search, so every decision was taken one clock after the trial code was
+applied. The adc_bridge that brings the clock into d_cosim had separate low and high thresholds
+(0.35 and 0.65 of DVDD), and between them it reports an unknown state. Icarus counts both 0 to X
+and X to 1 as a rising edge, so each clock edge stepped the state machine twice. The bridges now
+have a single threshold at half of DVDD. With that change the search ran two clocks a bit, CAL
+was high for 12 us, and READY rose at 34.5 us (powerup, tt).
+
+Vector outputs of d_cosim
+-------------------------
+
+d_cosim maps a vector port of the Verilog module onto its digital nodes with the most
+significant bit first. The output list of the logic in the benches therefore starts with
+TRIM[5] and ends with TRIM[0], followed by CAL, EQ, STB and READY, in the order of the module's
+port list. A stand-alone d_cosim run with a code-comparing stand-in for the analog side gave the
+expected search (32, 48, 40, 44, 42, 41, 40 for a threshold of 40.5) only with that order.
+
+Operating points of the whole loop
+----------------------------------
+
+The first dac bench swept the code with a dc analysis and then with an operating point for each
+code. Neither worked. The dc sweep fell into gmin and source stepping at most codes and failed at
+code 38, and the separate operating points at codes 0, 9 and 18 found the zero-current state of
+the core and the bias (VREF near 7 mV) although a nodeset was given. The bench now starts the loop
+in a transient from a 5 us supply ramp, as in the powerup, and then counts through the 64 codes
+at one code a microsecond from pulse sources, so that every code is reached from a running loop.
+One run at tt takes about three minutes.
+
+Slow logic edges into kit cells
+-------------------------------
+
+The transient dac bench first drove the kit buffers with 20 ns edges and stopped with
+'Timestep too small' at the falling edge of the lowest bit (22.007 us, at an npn13G2 of the core
+or the bias), with either integration method, with a maximum step and with staggered edges. It
+ran through once the edges were made 2 ns, as a logic output would give them. In the same way
+the series node of lvlup between its two input devices had no capacitance of its own and stopped
+a powerup at an STB edge (29 us, tt). It now carries an estimated wire load of 1 fF like every
+other internal net.
+
+Start-up from zero current on a slow ramp
+-----------------------------------------
+
+The startup bench (1 ms ramp) stopped with 'Timestep too small' at 458 us, just after the bias
+generator started, at an npn13G2 of the bias. The npn13G2 model heats itself, and its thermal node
+is stiff near zero current. A time step of at most 0.1 us through the ramp cured it (startup, tt,
+87 s for the whole bench).
+
+Core ratio with the divider
+---------------------------
+
+The plan gave R2/R3 near 6 to 7 for zero TC of VREF. With the divider, VREF = (1 + Ra/Rb) V(C) +
+Ra I_core, and the second term is PTAT as well, so less PTAT is needed in V(C). R2/R3 = 3.2 with
+Ra/Rb = 0.147 gave VREF of 1.198, 1.200 and 1.1996 V at -40, 42.5 and 125 C with an ideal
+op-amp (core bench, tt). spice/gen_bgr_core.py types out the array of 24 and 192 units with these
+ratios.
+
+Run time
+--------
+
+The figures below were taken on this machine, one thread for each ngspice run, with other runs
+sharing the cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time
+   * - one powerup at tt (50 us with the logic, 216 npn units)
+     - 72 s alone, up to 200 s with seven other runs
+   * - one tc run at tt (a powerup and a 12-point dc sweep)
+     - to be measured
+   * - one dac run at tt (64 codes, comparator mode and three full-scale runs)
+     - about 3 min
+   * - the whole CI run
+     - to be measured
