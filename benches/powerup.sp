@@ -12,7 +12,7 @@ powerup of the reference with the calibration logic acting
 .param tavdd=10u tdvdd=10u davdd=0 ddvdd=0 dclk=0
 .include $ROOT/benches/powerup_setup.spice
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-11
 .control
 save vref dvdd xana.x xana.y ready cal rel trim0 trim1 trim2 trim3 trim4 trim5 i(vavdd) i(vdvdd)
 tran 20n 50u

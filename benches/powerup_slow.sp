@@ -12,7 +12,7 @@ powerup of the reference on slow or late supplies, with the calibration logic ac
 .param tavdd=1m tdvdd=1m davdd=0 ddvdd=0 dclk=0
 .include $ROOT/benches/powerup_setup.spice
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-11
 .control
 save vref avdd dvdd xana.x xana.y ready cal rel trim0 trim1 trim2 trim3 trim4 trim5
 tran 0.1u 1.1m

@@ -1,13 +1,13 @@
 start-up block with the bias, avdd and dvdd thresholds, rel, kicker and supply current
 
-.param tup=1m thold=2m tdown=3m avset=0 alset=2.0
-.param td0=0 td1=1u td2=2m td3=3m dvset=0
-.param vsrc=0 calhi=0
+.param tav0=20u tup=1m thold=2m tdown=3m avset=0 alset=2.0
+.param td0=0 td1=1u td2=1 td3=2 dvset=0
+.param vsrc=1.2 rsrc=1k tsrc=1n calhi=0
 .param avtop={avset > 0 ? avset : vdd} avlow={alset > 0 ? alset : vdd} dvtop={dvset > 0 ? dvset : vddd}
 
 * supplies, avdd ramp up, hold and ramp down, dvdd from its own pwl
-vavdd vdd 0 dc {vdd} pwl(0 0 {tup} {avtop} {thold} {avtop} {tdown} {avlow})
-vdvdd dvdd 0 dc {vddd} pwl(0 0 {td0} 0 {td1} {dvtop} {td2} {dvtop} {td3} 0)
+vavdd vdd 0 dc {vdd} pwl(0 0 {tav0} 0 {tav0+tup} {avtop} {tav0+thold} {avtop} {tav0+tdown} {avlow})
+vdvdd dvdd 0 dc {vddd} pwl(0 0 {td0+1n} 0 {td1} {dvtop} {td2} {dvtop} {td3} 0)
 vsu vdd vddsu 0
 vsud dvdd dvddsu 0
 
@@ -21,46 +21,57 @@ vis is 0 1.2
 
 xsu vrefsu ibs dvddsu cal rel vddsu 0 startup
 
-* vref node, core and 10 pf, driven through 100 kohm
+* vref node, core and 10 pf, driven through rsrc
+* The default source holds vref near 1.2 v, as the closed loop does after start-up, so the kicker is off
+* while the thresholds and the supply current are measured.
 vkick vrefsu vref 0
-xcore vref x y 0 bgr_core
+xcore vref corex corey 0 bgr_core
 cvref vref 0 10p
-rvref vref vsrcn 100k
-vvref vsrcn 0 dc {vsrc}
+rvref vref vsrcn {rsrc}
+vvref vsrcn 0 dc {vsrc} pwl(0 0 {tsrc} {vsrc})
 
 * cal from a level shifter, 1 kohm source
 vcal calsrc 0 dc {calhi*vdd}
 rcal calsrc cal 1k
 
-* rel into its level shifter
+* rel into its level shifter and a logic input
 xlv rel y yb dvdd vdd 0 lvldn
+xin yin y dvdd 0 sg13g2_inv_1
 cy y 0 5f
 cyb yb 0 2f
+cyin yin 0 2f
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
-save v(vdd) v(dvdd) v(rel) v(vref) i(vsu) i(vsud) i(vkick) v(y) v(ibs) v(xsu.abad) v(xsu.dbad) v(xsu.bbad) v(xsu.por) v(xsu.top) v(xsu.tapa) v(xsu.kon) v(xsu.vkick) v(xsu.k1) v(xsu.k2) v(xsu.pb)
+save v(vdd) v(dvdd) v(rel) v(y) v(vref) i(vsu) i(vsud) i(vkick)
 
 * avdd ramp up in 1 ms with dvdd present, hold, ramp down to 2.0 v
-tran 1u 3m
-wrdata /tmp/su_run1.txt v(vdd) v(dvdd) v(rel) v(y) v(ibs) v(xsu.abad) v(xsu.dbad) v(xsu.bbad) v(xsu.por) v(xsu.top) v(xsu.tapa) v(vref) i(vkick) i(vsu)
+* The max step keeps the npn models converging through the edges of rel.
+tran 1u 3.02m 0 0.2u
 meas tran avdd_rise_v find v(vdd) when v(rel)=1.0 rise=1
 meas tran avdd_fall_v find v(vdd) when v(rel)=1.0 fall=1
-let rel_early_max_v = vecmax(v(rel)*(v(vdd) lt 2.3))
+let ramp_up = time lt 1.02m
+let low = ramp_up*(v(vdd) lt 2.3)
+let float = low*(time gt 10u)
+let rel_early_max_v = vecmax(v(y)*float)
+let rel_float_v = vecmax(v(rel)*float)
 let hi = v(rel) gt 1.0
 let n = length(hi)
 let edges = hi[1,n-1] - hi[0,n-2]
+let held = (time[1,n-1] gt 1.02m)*(time[1,n-1] lt 2.02m)
 let rel_rises = mean(edges gt 0)*(n-1)
-let rel_falls = mean(edges lt 0)*(n-1)
+let rel_falls = mean((edges lt 0)*held)*(n-1)
 meas tran idd_su_ua avg i(vsu) from=1.8m to=2m
 meas tran idvdd_su_na avg i(vsud) from=1.8m to=2m
 let idd_su_ua = -idd_su_ua*1e6
 let idvdd_su_na = -idvdd_su_na*1e9
 echo "avdd_rise_v = $&avdd_rise_v"
 echo "avdd_fall_v = $&avdd_fall_v"
+set avdd_rise = "$&avdd_rise_v"
 let avdd_hyst_mv = (avdd_rise_v - avdd_fall_v)*1000
 echo "avdd_hyst_mv = $&avdd_hyst_mv"
 echo "rel_early_max_v = $&rel_early_max_v"
+echo "rel_float_v = $&rel_float_v"
 echo "rel_rises = $&rel_rises"
 echo "rel_falls = $&rel_falls"
 echo "idd_su_ua = $&idd_su_ua"
@@ -70,21 +81,33 @@ echo "idvdd_su_na = $&idvdd_su_na"
 alterparam avset=2.3
 alterparam alset=2.3
 reset
-tran 1u 2m
-let rel_low_v = vecmax(v(rel))
+tran 1u 2m 0 0.2u
+let rel_low_v = vecmax(v(y)*(time gt 10u))
+let rel_low_ana_v = vecmax(v(rel)*(time gt 20u))
 echo "rel_low_v = $&rel_low_v"
+echo "rel_low_ana_v = $&rel_low_ana_v"
 
-* dvdd ramped slowly with avdd up
+* avdd ramp of 10 us, dvdd present
 alterparam tup=10u
 alterparam avset=0
 alterparam alset=0
+alterparam thold=1
+alterparam tdown=2
+reset
+tran 10n 60u 0 5n
+meas tran t_avdd when v(vdd)=$avdd_rise rise=1
+meas tran t_rel when v(rel)=1.0 rise=1
+let rel_delay_us = (t_rel - t_avdd)*1e6
+echo "rel_delay_us = $&rel_delay_us"
+
+* dvdd ramped slowly with avdd up
 alterparam td0=0.1m
 alterparam td1=1.1m
 alterparam td2=1.3m
 alterparam td3=2.3m
 alterparam dvset=1.32
 reset
-tran 1u 2.4m
+tran 1u 2.4m 0 0.2u
 meas tran dvdd_rise_v find v(dvdd) when v(rel)=1.0 rise=1
 meas tran dvdd_fall_v find v(dvdd) when v(rel)=1.0 fall=1
 echo "dvdd_rise_v = $&dvdd_rise_v"
@@ -92,42 +115,43 @@ echo "dvdd_fall_v = $&dvdd_fall_v"
 let dvdd_hyst_mv = (dvdd_rise_v - dvdd_fall_v)*1000
 echo "dvdd_hyst_mv = $&dvdd_hyst_mv"
 
-* kicker against the core, vref source at 0 v and 1.2 v, cal low and high
+* kicker against the core from zero, vref source at 0 v and 1.2 v, cal low and high
 alterparam td0=0
 alterparam td1=1u
 alterparam td2=1
 alterparam td3=2
 alterparam dvset=0
-alterparam thold=1
-alterparam tdown=2
+alterparam tav0=0
+alterparam vsrc=0
+alterparam rsrc=100k
 reset
-tran 0.1u 60u
-wrdata /tmp/su_kick1.txt v(vdd) v(vref) i(vkick) v(xsu.kon) v(xsu.vkick) v(xsu.k1) v(xsu.k2) v(xsu.top) v(ibs) v(xsu.pb)
+tran 10n 60u 0 5n
 let kick_ua = i(vkick)[length(time)-1]*1e6
+let vref_kick_v = v(vref)[length(time)-1]
 echo "kick_ua = $&kick_ua"
+echo "vref_kick_v = $&vref_kick_v"
 alterparam vsrc=1.2
 reset
-tran 0.1u 60u
-wrdata /tmp/su_kick2.txt v(vdd) v(vref) i(vkick) v(xsu.kon) v(xsu.vkick) v(xsu.k1) v(xsu.k2) v(xsu.top) v(ibs) v(xsu.pb)
+tran 10n 60u 0 5n
 let kick_src12_ua = i(vkick)[length(time)-1]*1e6
 let vref_src12_v = v(vref)[length(time)-1]
 echo "kick_src12_ua = $&kick_src12_ua"
 echo "vref_src12_v = $&vref_src12_v"
 
-* source raised until vref sits at 1.2 v, so the kicker must be off
-alterparam vsrc=2.35
+* vref held at 1.2 v, so the kicker must be off
+alterparam vsrc=1.2
+alterparam rsrc=1k
 reset
-tran 0.1u 60u
-wrdata /tmp/su_kick3.txt v(vdd) v(vref) i(vkick) v(xsu.kon) v(xsu.vkick) v(xsu.k1) v(xsu.k2) v(xsu.top) v(ibs) v(xsu.pb)
+tran 10n 60u 0 5n
 let vref_held_v = v(vref)[length(time)-1]
 let kick_off_na = i(vkick)[length(time)-1]*1e9
 echo "vref_held_v = $&vref_held_v"
 echo "kick_off_na = $&kick_off_na"
-alterparam vsrc=0
+alterparam vsrc=0.6
+alterparam rsrc=100k
 alterparam calhi=1
 reset
-tran 0.1u 60u
-wrdata /tmp/su_kick4.txt v(vdd) v(vref) i(vkick) v(xsu.kon) v(xsu.vkick) v(xsu.k1) v(xsu.k2) v(xsu.top) v(ibs) v(xsu.pb)
+tran 10n 60u 0 5n
 let kick_cal_na = i(vkick)[length(time)-1]*1e9
 echo "kick_cal_na = $&kick_cal_na"
 .endc

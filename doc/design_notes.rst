@@ -54,6 +54,40 @@ generator started, at an npn13G2 of the bias. The npn13G2 model heats itself, an
 is stiff near zero current. A time step of at most 0.1 us through the ramp cured it (startup, tt,
 87 s for the whole bench).
 
+REL floating without AVDD
+-------------------------
+
+With AVDD at 0 V no device of the start-up block drives REL, and the rise of DVDD coupled it to
+0.35 V through the input gates of lvldn, where it stayed near 0.22 V. A 20 Mohm rhigh pull-down
+from REL to VSS now holds it at 1 to 3 mV (startup_block, every corner) and costs about 0.17 uA
+while REL is high.
+
+Kicker edges moving the detector reference
+------------------------------------------
+
+The 4 uA kicker source first shared its gate bias with the current source of the start-up
+block's own reference (node top). Each kicker edge moved that bias, and the reference moved by
+about 0.13 V, which moved both supply thresholds with it. The kicker now has a bias branch of its
+own (0.125 uA), and the reference stays at 1.02 V at ff_hot.
+
+Supply thresholds across corners
+--------------------------------
+
+The first AVDD divider gave 2.455 V rising and 2.352 V falling at tt, and 2.288 V falling at
+ff_hot, below the 2.3 V at which REL must be low. The divider now gives 2.55 V rising and 2.45 V
+falling at tt, and 2.386 to 2.471 V falling across the corners. On a 10 us ramp AVDD reaches the
+higher threshold about 0.3 us later than the plan assumed. The DVDD string was set for about
+1.00 V rising and 0.96 V falling at the same time, with the kicker tap kept near 0.78 V.
+
+Two nets of one name in the start-up bench
+------------------------------------------
+
+The first startup_block bench called both the core's tap Y and the output of lvldn "y", which
+joined them. The logic-side REL read 1.03 V on a 1.2 V supply, the core settled where its current
+did not fit, and some runs stopped with 'Timestep too small'. The same bench ramped DVDD down with
+AVDD, so REL fell at the DVDD threshold (3.0 V of AVDD) and not at the AVDD threshold. The nets
+were renamed and DVDD is now held through the whole AVDD run.
+
 Core ratio with the divider
 ---------------------------
 

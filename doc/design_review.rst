@@ -96,8 +96,9 @@ in ``signoff/pending`` where they are not met.
      - serious
      - The DVDD-good threshold lies below 1.08 V and above the lowest DVDD at which the
        shifters and kit cells work, at every corner.
-     - rows dvdd_good_threshold and shifter_floor (benches startup_block and lvl_cross),
-       with both rails on 1 ms ramps at ss, -40 C, 3.6 V and 1.08 V
+     - rows dvdd_good_rise, dvdd_good_fall and shifter_floor (benches startup_block and
+       lvl_cross, at 2.7 and 3.6 V of AVDD at every corner). The powerup with both rails on
+       1 ms ramps at ss, -40 C, 3.6 V and 1.08 V is the make target powerup-slow, outside CI.
    * - R2
      - An AVDD monitor referred to the uncalibrated VREF can sit at 2.91 V or 1.99 V for a
        four-sigma part.
@@ -111,5 +112,5 @@ in ``signoff/pending`` where they are not met.
      - serious
      - lvldn is a NAND of its input and VDDH, so its output is low without AVDD, and the
        start-up pulls REL low from as low an AVDD as its devices conduct.
-     - row rel_low_avdd_ramp (bench startup_block) and the powerup with a 1 ms AVDD ramp
-       under DVDD and clock (bench powerup_avdd_late)
+     - row rel_low_avdd_ramp (bench startup_block). The powerup with DVDD and the clock
+       present and a 1 ms AVDD ramp is the make target powerup-avdd-late, outside CI.

@@ -14,16 +14,16 @@ xrp top mid VSS rppd w=0.5u l=2000u b=0 ; zero tc of top, same kind as r_s
 xq mid mid VSS VSS npn13G2 Nx=1
 
 * taps of top for the dvdd threshold and the kicker
-xrd1h top d1 VSS rhigh w=0.5u l=93.3u b=0 ; hysteresis, shorted while dvdd is low
-xrd1a d1 vlow VSS rhigh w=0.5u l=227u b=0
-xrd2 vlow vkick VSS rhigh w=0.5u l=460u b=0
+xrd1h top d1 VSS rhigh w=0.5u l=123.2u b=0 ; hysteresis, shorted while dvdd is low
+xrd1a d1 vlow VSS rhigh w=0.5u l=113.8u b=0
+xrd2 vlow vkick VSS rhigh w=0.5u l=543.3u b=0
 xrd3 vkick VSS VSS rhigh w=0.5u l=2299.7u b=0 ; 10 mohm in all, a fifth of the string current
 xmhd top dbad d1 VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * avdd divider
-xrat VDD tapa VSS rhigh w=0.5u l=1909.5u b=0 ; 11 mohm in all
-xrab1 tapa tapb VSS rhigh w=0.5u l=1390.4u b=0
-xrab2 tapb VSS VSS rhigh w=0.5u l=91.1u b=0 ; hysteresis, shorted while avdd is low
+xrat VDD tapa VSS rhigh w=0.5u l=1968.7u b=0 ; 11 mohm in all, rises at 2.55 v and falls at 2.45 v
+xrab1 tapa tapb VSS rhigh w=0.5u l=1343.6u b=0
+xrab2 tapb VSS VSS rhigh w=0.5u l=78.7u b=0 ; hysteresis, shorted while avdd is low
 xmha tapb abad VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * avdd comparator
@@ -67,6 +67,7 @@ xmr7 REL por VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u 
 xmr4 REL abad VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmr5 REL dbad VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmr6 REL bbad VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrrel REL VSS VSS rhigh w=0.5u l=6160u b=0 ; 20 mohm, holds rel low before avdd can drive a gate
 
 * kicker comparator, vref against vkick
 xmkt tk IBS VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u ; tail 0.1 ua
@@ -78,7 +79,9 @@ xmks kon ok VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 xmkl kon IBS VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * kicker
-xmksrc k1 pb VDD VDD sg13_hv_pmos w=32u l=4u ng=4 ad=5.44p as=6.8p pd=34.72u ps=43.4u ; sixteen of pb, 4 ua
+xmnkb pk IBS VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; quarter of ibs
+xmpkb pk pk VDD VDD sg13_hv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; own diode, so kicker edges stay off pb and top
+xmksrc k1 pk VDD VDD sg13_hv_pmos w=32u l=4u ng=4 ad=5.44p as=6.8p pd=34.72u ps=43.4u ; thirty-two of pk, 4 ua
 xmkcal k2 CAL k1 VDD sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmkpass VREF kon k2 VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
@@ -94,5 +97,6 @@ c_wire_dbad dbad VSS 3f
 c_wire_bbad bbad VSS 3f
 c_wire_por por VSS 3f
 c_wire_kon kon VSS 3f
+c_wire_pk pk VSS 3f
 
 .ends startup
