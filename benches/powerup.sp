@@ -15,7 +15,7 @@ powerup of the reference with the calibration logic acting
 .option method=gear reltol=1e-4 abstol=1e-11
 .control
 save vref dvdd xana.x xana.y ready cal rel trim0 trim1 trim2 trim3 trim4 trim5 i(vavdd) i(vdvdd)
-tran 20n 50u
+tran 50n 50u
 meas tran dvdd_end find v(dvdd) at=49u
 let hd = dvdd_end/2
 

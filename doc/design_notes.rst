@@ -88,6 +88,24 @@ did not fit, and some runs stopped with 'Timestep too small'. The same bench ram
 AVDD, so REL fell at the DVDD threshold (3.0 V of AVDD) and not at the AVDD threshold. The nets
 were renamed and DVDD is now held through the whole AVDD run.
 
+Op-amp revision that failed in the whole circuit
+------------------------------------------------
+
+A revision of the op-amp was made on its block benches for the corners. The mirror went from
+5u/1u to 10u/2u for a smaller offset, the second-stage device from 42.5u to 55u so that D1 sits
+at the level of D2 at the closed-loop current, Cc from 19.5 um to 18.3 um square for a crossover
+of 0.75 MHz at ss_cold (0.671 MHz before), and a switch parked the Rz plate of Cc on D2 while CAL
+is high, because the floating plate had made the dc solution singular. On the block bench with
+calsw and the latch as load (opamp_cmp), four bits at +0.25, -0.25, +0.05 and -0.05 mV around
+the trip were decided correctly at tt, ss_cold and ff_hot, and the dc trip matched the closed
+loop within 0.4 uV.
+
+In the whole powerup at tt the same revision ended the search at code 42 with 5.69 mV left
+(offset before calibration -0.27 mV), where the first op-amp ends at code 32 with 0.29 mV. The
+block bench had also shown D1 moving by about 1 V in 0.43 us, far more than an integrating first
+stage gives, which points to regeneration through Cc parked on D2. That cause was not shown by a
+run. The whole circuit keeps the first op-amp, and the revision is not in the tree.
+
 Core ratio with the divider
 ---------------------------
 

@@ -30,7 +30,9 @@ c_wire_k kick VSS 2f
 * vbe over r1
 xmpq vbecol pgate VDD VDD sg13_hv_pmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u ; keeps loop out of zero state
 xmpq2 vbecol vbedrain VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; ctat share bends vbe
-xq3 vbecol vbebase VSS VSS npn13G2 Nx=1
+* Self-heating of xq3 is off: it dissipates under 1 uW, and its stiff thermal node stopped transients at
+* code edges with "Timestep too small".
+xq3 vbecol vbebase VSS VSS npn13G2 Nx=1 selft=0
 xm5 vbedrain vbecol vbebase VSS sg13_hv_nmos w=5u l=2u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u ; follower closes loop
 xr1 vbebase VSS VSS rppd w=0.5u l=2489u b=0 ; same kind as r_s
 xmpz vbedrain vbedrain VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; ctat reference, 0.5 ua
