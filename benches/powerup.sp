@@ -6,7 +6,7 @@ powerup of the reference with the calibration logic acting
 
 .model bgr_cal_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bgr_cal"]
 .model logic_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n)
-.model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
+.model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 
 * supplies ramp together in 10 us
 .param tavdd=10u tdvdd=10u davdd=0 ddvdd=0 dclk=0

@@ -6,7 +6,7 @@ powerup of the reference on slow or late supplies, with the calibration logic ac
 
 .model bgr_cal_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bgr_cal"]
 .model logic_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n)
-.model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
+.model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 
 * both rails ramp in 1 ms unless the run sets other ramps and delays
 .param tavdd=1m tdvdd=1m davdd=0 ddvdd=0 dclk=0

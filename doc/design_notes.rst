@@ -106,6 +106,45 @@ block bench had also shown D1 moving by about 1 V in 0.43 us, far more than an i
 stage gives, which points to regeneration through Cc parked on D2. That cause was not shown by a
 run. The whole circuit keeps the first op-amp, and the revision is not in the tree.
 
+Self-heating of the bias npn
+----------------------------
+
+With the final start-up block, the dac benches stopped with 'Timestep too small' at the bias
+generator's npn (xq3) at code edges (31 us at 125 C, 26 us on the full-scale jump at tt). The
+same device printed 'temperature limiting function received NaN' in every dc failure at -40 C.
+It carries about 0.5 uA, so its self-heating is well below 0.1 K, and the self-heating of that one
+instance was switched off (selft = 0). The dac_cmp run at tt then ran through. The npn13G2 units
+of the core and the start-up reference keep the kit's default.
+
+Loop start in the cold
+----------------------
+
+Started from zero current with code 0 held, the loop had not started 30 us after the supply ramp
+at -40 C (dac bench, tt). With self-heating off in the bias npn, the same start at -40 C and code
+0 reached 1 V of VREF at 4.35 us, so the stall was that of the bias npn. The dac benches now hold
+mid-scale until the loop runs, as the logic does after a reset, and then switch to their test
+codes.
+
+Spread of the start-up reference
+--------------------------------
+
+On eight mismatch samples at tt the DVDD threshold fell to 0.912 V, below its own 0.92 V bound,
+and the AVDD thresholds spread by about 60 mV (one sigma). The reference node top spread by
+24.6 mV, almost all from the current that reaches its rppd resistor. About 5.8 % of current error
+came from the block's own copy of IBS, the pair of 2u/4u and 1u/4u nmos devices in moderate
+inversion, and the rest from IBS itself. A copy with sixteen times the area and the pmos side in
+strong inversion cut the spread of top to 8.8 mV on the same bench, but it lowered the kicker
+current, released REL up to 1.1 us before the AVDD threshold on a 10 us ramp at ss_cold, and was
+not run on the mismatch samples, so it was not taken. The row dvdd_good_fall_mismatch stays open.
+
+Bridge edges into the kit buffers
+---------------------------------
+
+In the first full sign-off run, four of the 33 powerups at tt and its mismatch samples stopped
+with 'Timestep too small' at an EQ or STB edge, at the cross-coupled node of lvlup or at the DVDD
+source. The dac_bridge that drives the kit buffers had 0.2 ns edges. With 1 ns edges the sample
+that had stopped at 27 us ran through (tt, 27 C, sample 6).
+
 Core ratio with the divider
 ---------------------------
 
