@@ -47,12 +47,55 @@ through ngspice's d_cosim on Icarus Verilog.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads) at the
-typical corner (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), run by `signoff sim signoff/bgr.toml BENCH
---corner tt --samples 0`, which prints all that a bench prints. The rows that are not met yet,
-and every part not built yet, are listed in `signoff/pending`.
+The figures come from the full sign-off run of `signoff run signoff/bgr.toml` on the schematic
+(transistors with estimated wire loads). The corners are tt (AVDD 3.3 V, DVDD 1.2 V, 27 C),
+ss_cold (2.7 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 125 C). Where a row has mismatch samples
+or temperatures, the worst value over them is given. A figure in bold misses its limit and is
+listed in `signoff/pending`, together with every part not built yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| function_typical, function_corners (VREF after calibration) | 1.164 to 1.236 V | 1.2039 V | 1.2144 V | 1.1983 V | powerup |
+| vref_initial (mismatch samples, 27 C) | 1.164 to 1.236 V | 1.1992 to 1.2156 V | 1.2096 to 1.2275 V | 1.1924 to 1.2119 V | powerup |
+| offset_residual (8 samples, -40, 27, 125 C) | at most 0.8 mV | **1.050 mV** | **1.091 mV** | 0.788 mV | powerup |
+| ready_time | at most 50 us | 34.5 us | 36.5 us | 33.5 us | powerup |
+| ready_settled | at most 2 mV | 0.0 mV | 0.0 mV | 0.0 mV | powerup |
+| supply_current | at most 60 uA | 39.2 uA | | | powerup |
+| vref_tc (8 samples) | at most 100 ppm/C | 42.2 ppm/C | 65.8 ppm/C | 39.5 ppm/C | tc |
+| vref_tc_typical (stretch) | at most 40 ppm/C | 9.87 ppm/C | | | tc |
+| dac_lsb (-40, 27, 125 C) | at most 1.0 mV | 0.831 mV | **1.066 mV** | 0.824 mV | dac |
+| dac_range (smaller side) | four sigma of the offset | 17.9 mV | | | dac |
+| psrr_1k | at least 45 dB | 71.2 dB | 69.9 dB | 72.2 dB | psrr |
+| phase_margin (10 pF) | at least 50 deg | 68.2 deg | 69.7 deg | 65.5 deg | stb |
+| startup_slow_ramp (1 ms ramp) | 1.164 to 1.236 V | 1.2039 V | 1.2068 V | 1.1983 V | startup |
+
+The rows of the project's own configuration, from the design review, are:
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| rel_steady (falls of REL in a powerup) | 0 | 0 | 0 | 0 | powerup |
+| vref_held_in_cal (VREF drop with the loop open) | at most 50 mV | 6.7 mV | 18.3 mV | 8.9 mV | powerup |
+| cmp_matches_loop | at most 0.1 mV | **0.709 mV** | **0.812 mV** | **0.584 mV** | dac_cmp |
+| dac_lsb_drift | at most 1 % | **2.37 %** | **16.8 %** | **8.2 %** | dac_cmp |
+| loop_gain_1k | at least 55 dB | 57.7 dB | 56.4 dB | 58.0 dB | stb |
+| loop_crossover | at least 0.7 MHz | 0.83 MHz | **0.672 MHz** | 1.01 MHz | stb |
+| rel_low_at_2v3 | at most 0.2 V | 0.0 V | 0.0 V | 0.0 V | startup |
+| avdd_monitor_rise, _mismatch | 2.3 to 2.7 V | **not measured** (2.427 to 2.569 V on 4 samples) | 2.572 V | 2.479 V | startup_block |
+| avdd_monitor_fall, _mismatch | 2.3 to 2.7 V | **not measured** (2.331 to 2.466 V on 4 samples) | 2.471 V | 2.386 V | startup_block |
+| dvdd_good_rise, _mismatch | at most 1.06 V | **not measured** (0.953 to 1.006 V on 4 samples) | 1.002 V | 0.976 V | startup_block |
+| dvdd_good_fall, _mismatch | at least 0.92 V | **0.912 V** (sample 8) | 0.957 V | 0.938 V | startup_block |
+| dvdd_good_fall_high_avdd (AVDD 3.6 V) | at least 0.92 V | | 0.968 V | | startup_block |
+| shifter_floor (AVDD 2.7 and 3.6 V) | at most 0.9 V | 0.76 V | 0.86 V | 0.60 V | lvl_cross |
+| rel_low_avdd_ramp (logic-side REL) | at most 0.3 V | **not measured** | 0.0 V | 0.0 V | startup_block |
+| avdd_late_ready, avdd_late_vref (DVDD first, 1 ms AVDD ramp) | READY after the search, 1.164 to 1.236 V | READY at 798.5 us after the search, 1.2039 V | | | powerup_slow |
+
+At tt the nominal run of startup_block and four of its eight mismatch samples stopped with 'Timestep
+too small' at a core npn13G2, so their rows are not measured. The rows of the slow-ramp powerup at
+ss_cold and 3.6 V (slow_ramp_cold_vref, slow_ramp_cold_residual) are in the CI log.
+
+On one mismatch sample at tt and 27 C the offset before calibration was -4.05 mV and the
+residual after it 0.47 mV (code 26, VREF 1.2156 V). Over the 16 samples at tt the code ran from
+26 to 40, and the offset before calibration had a sigma of 2.79 mV.
 
 ## Running
 
