@@ -140,7 +140,7 @@ not run on the mismatch samples, so it was not taken. The row dvdd_good_fall_mis
 Bridge edges into the kit buffers
 ---------------------------------
 
-In the first full sign-off run, four of the 33 powerups at tt and its mismatch samples stopped
+In the first full sign-off run, four of the first 55 powerups (tt mismatch samples) stopped
 with 'Timestep too small' at an EQ or STB edge, at the cross-coupled node of lvlup or at the DVDD
 source. The dac_bridge that drives the kit buffers had 0.2 ns edges. With 1 ns edges the sample
 that had stopped at 27 us ran through (tt, 27 C, sample 6).
@@ -157,8 +157,8 @@ ratios.
 Run time
 --------
 
-The figures below were taken on this machine, one thread for each ngspice run, with other runs
-sharing the cores.
+The figures below were taken on this machine (8 cores), one thread for each ngspice run. A run
+alone is faster than the same run inside the full sign-off run, where eight share the cores.
 
 .. list-table::
    :header-rows: 1
@@ -166,10 +166,16 @@ sharing the cores.
    * - Run
      - Time
    * - one powerup at tt (50 us with the logic, 216 npn units)
-     - 72 s alone, up to 200 s with seven other runs
-   * - one tc run at tt (a powerup and a 12-point dc sweep)
-     - to be measured
-   * - one dac run at tt (64 codes, comparator mode and three full-scale runs)
-     - about 3 min
-   * - the whole CI run
-     - to be measured
+     - 72 s with few other runs, 110 to 200 s with seven others
+   * - one tc run at tt (a powerup at 27 C and a 12-point dc sweep)
+     - 209 s with other runs sharing the cores
+   * - one dac run at tt (94 us, every code)
+     - 160 s with other runs sharing the cores
+   * - one powerup_slow run (1.1 ms with the logic)
+     - 460 s at tt, about 20 min at ss_cold with AVDD 3.6 V
+   * - the full sign-off run (149 runs)
+     - 4409 s (73 min)
+
+The full run is within the 120 minutes that CI allows, but well over the 30 minutes that it aims
+at. About half of it is the 83 powerups of the locked rows, and its last 20 minutes are the single
+powerup_slow run at ss_cold, which starts late because the runs follow the order of the rows.

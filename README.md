@@ -91,7 +91,9 @@ The rows of the project's own configuration, from the design review, are:
 
 At tt the nominal run of startup_block and four of its eight mismatch samples stopped with 'Timestep
 too small' at a core npn13G2, so their rows are not measured. The rows of the slow-ramp powerup at
-ss_cold and 3.6 V (slow_ramp_cold_vref, slow_ramp_cold_residual) are in the CI log.
+ss_cold and 3.6 V released REL at 1.009 V of DVDD and gave VREF of 1.2142 V and a residual of
+**0.865 mV** (slow_ramp_cold_vref,
+slow_ramp_cold_residual).
 
 On one mismatch sample at tt and 27 C the offset before calibration was -4.05 mV and the
 residual after it 0.47 mV (code 26, VREF 1.2156 V). Over the 16 samples at tt the code ran from
@@ -121,11 +123,12 @@ make test
 ```
 
 `.ci/run` installs what is missing, builds everything from source and runs `make test`. It
-fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The whole sign-off run takes about 75 minutes on
+eight cores.
 
-Longer runs are make targets outside CI: `make powerup-slow` (both rails on 1 ms ramps at ss,
--40 C, AVDD 3.6 V and DVDD 1.08 V) and `make powerup-avdd-late` (DVDD and the clock present, AVDD
-on a 1 ms ramp, at tt). Their last results are recorded in doc/design_notes.rst.
+The two slow power-ups of the sign-off run can also be run alone: `make powerup-slow` (both rails
+on 1 ms ramps at ss, -40 C, AVDD 3.6 V and DVDD 1.08 V) and `make powerup-avdd-late` (DVDD and the
+clock present, AVDD on a 1 ms ramp, at tt).
 
 ## Documents
 
