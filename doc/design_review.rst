@@ -96,21 +96,23 @@ in ``signoff/pending`` where they are not met.
      - serious
      - The DVDD-good threshold lies below 1.08 V and above the lowest DVDD at which the
        shifters and kit cells work, at every corner.
-     - rows dvdd_good_rise, dvdd_good_fall and shifter_floor (benches startup_block and
-       lvl_cross, at 2.7 and 3.6 V of AVDD at every corner). The powerup with both rails on
-       1 ms ramps at ss, -40 C, 3.6 V and 1.08 V is the make target powerup-slow, outside CI.
+     - rows dvdd_good_rise, dvdd_good_fall (with mismatch samples and at ss, -40 C, 3.6 V) and
+       shifter_floor (lvl_cross, at 2.7 and 3.6 V of AVDD at every corner), and rows
+       slow_ramp_cold_vref and slow_ramp_cold_residual, a powerup with both rails on 1 ms ramps
+       at ss, -40 C, 3.6 V and 1.08 V
    * - R2
      - An AVDD monitor referred to the uncalibrated VREF can sit at 2.91 V or 1.99 V for a
        four-sigma part.
      - serious
      - The monitor has its own reference, IBS through rppd and an npn diode, independent of
        VREF and of the code.
-     - rows avdd_monitor_rise and avdd_monitor_fall (bench startup_block, 8 samples)
+     - rows avdd_monitor_rise and avdd_monitor_fall at every corner, and the same with 8
+       mismatch samples at tt (bench startup_block)
    * - R3
      - With DVDD and the clock up before AVDD, a level-down shifter made of two inverters
        reads REL high while AVDD is absent.
      - serious
      - lvldn is a NAND of its input and VDDH, so its output is low without AVDD, and the
        start-up pulls REL low from as low an AVDD as its devices conduct.
-     - row rel_low_avdd_ramp (bench startup_block). The powerup with DVDD and the clock
-       present and a 1 ms AVDD ramp is the make target powerup-avdd-late, outside CI.
+     - row rel_low_avdd_ramp (bench startup_block), and rows avdd_late_ready and
+       avdd_late_vref, a powerup at tt with DVDD and the clock present and a 1 ms AVDD ramp
