@@ -61,7 +61,7 @@ listed in `signoff/pending`, together with every part not built yet.
 | ready_time | at most 50 us | 34.5 us | 36.5 us | 33.5 us | powerup |
 | ready_settled | at most 2 mV | 0.0 mV | 0.0 mV | 0.0 mV | powerup |
 | supply_current | at most 60 uA | 39.2 uA | | | powerup |
-| vref_tc (8 samples) | at most 100 ppm/C | 42.2 ppm/C | 65.8 ppm/C | 39.5 ppm/C | tc |
+| vref_tc (8 samples, 4 of 24 runs gave no value) | at most 100 ppm/C | 42.2 ppm/C | 65.8 ppm/C | 39.5 ppm/C | tc |
 | vref_tc_typical (stretch) | at most 40 ppm/C | 9.87 ppm/C | | | tc |
 | dac_lsb (-40, 27, 125 C) | at most 1.0 mV | 0.831 mV | **1.066 mV** | 0.824 mV | dac |
 | dac_range (smaller side) | four sigma of the offset | 17.9 mV | | | dac |
