@@ -6,6 +6,8 @@
 .model bgr_cal_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bgr_cal"]
 .model logic_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n)
 .model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
+.model logic_start adc_bridge(in_low={0.25*vddd} in_high={0.75*vddd} rise_delay=1n fall_delay=1n)
+.model logic_unknown_at_start d_or(rise_delay=1p fall_delay=1p)
 
 * supplies, each ramp after its own delay
 vavdd avdd_src 0 pwl(0 0 {davdd + 1n} 0 {davdd + tavdd} {vdd})
