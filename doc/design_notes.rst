@@ -309,10 +309,20 @@ node (rshunt) the same case ran and gave a residual of 0.018 mV. The shunt draws
 Logic never cleared with a late clock
 -------------------------------------
 
-In the powerup with the clock 20 us after the supplies (make late-supplies, doc/long_runs.rst), REL
-rose at 10 us and the first clock edge came at 20.5 us. The registers of bgr_cal are cleared on a
-falling edge of REL or on a clock edge with REL low, and neither reached them, so Icarus kept them
-unknown, CAL never rose and the loop stayed at code 0. Not yet mended.
+In the powerup with the clock 20 us after the supplies (Long runs, section Late supplies), REL
+rose at 10 us and the first clock edge came at 20.5 us. CAL never rose and the loop ran at code 0
+(VREF 0.926 V). A copy of bgr_cal with a $monitor on REL, the state and CAL, run in that bench,
+showed REL at 0 from time zero with no falling edge, and the state, TRIM and CAL unknown to the
+end of the run. The Icarus interface of d_cosim sets every input of the module to 0 when the
+simulation starts, before the always_ff blocks wait on their events, and later passes on only a
+value that differs from the last one sent. A REL that is low from the start is therefore never a
+falling edge in Icarus, and the clear came only from a clock edge while REL was low, which the
+powerup at tt has at 0.5 us and the late clock never had. The logic's bridges, which every
+powerup shares, now hold REL unknown for the first 2 ns (an OR with a start signal), so its fall
+to 0 is an edge and the registers are cleared at 3 ns in every powerup. The RTL is unchanged.
+With the clock late, CAL rose at 26.5 us and READY at 51.5 us with code 32 and VREF 1.2039 V.
+The powerup at tt kept code 32, VREF 1.20392 V and the residual of 0.285091 mV, and READY moved
+from 41.5046 to 41.5044 us with the changed time steps at the start.
 
 Fault builds racing in the kit's PyCell library
 -----------------------------------------------

@@ -67,8 +67,8 @@ in ``signoff/pending`` where they are not met.
      - REL also needs DVDD good, sensed on the AVDD side. REL low clears the logic at once
        and its rise passes a two-stage synchronizer. Every up-shifter gives its reset value
        while DVDD is absent (TRIM5 through an inverter and a swapped shifter).
-     - benches lvl and startup_block. The reset test in Icarus and the powerups with DVDD or
-       the clock 20 us late are not built yet.
+     - benches lvl and startup_block, and the powerups with DVDD or the clock 20 us late
+       (Long runs, section Late supplies). The reset test in Icarus is not built yet.
    * - 8
      - Two clocks a bit with registered outputs leave no time for the latch.
      - serious

@@ -7,7 +7,7 @@ names the commit and the target that made it.
 Late supplies
 -------------
 
-``make late-supplies`` at commit 2dd5c6b runs two powerups at tt on 10 us ramps, one with DVDD
+``make late-supplies`` at commit 1ae1dbf runs two powerups at tt on 10 us ramps, one with DVDD
 20 us after AVDD and one with the clock 20 us after both supplies.
 
 .. list-table::
@@ -15,29 +15,31 @@ Late supplies
 
    * - Case
      - REL
+     - CAL rises
      - READY
      - Code
      - VREF
      - Residual
    * - DVDD 20 us late
      - 29.8 us (DVDD 1.18 V)
+     - 36.5 us
      - 61.5 us
      - 32
      - 1.2039 V
      - 0.285 mV
    * - clock 20 us late
      - 10.0 us
-     - never
-     - 0
-     - 0.926 V
-     - none
+     - 26.5 us
+     - 51.5 us
+     - 32
+     - 1.2039 V
+     - 0.285 mV
 
-With the clock late the logic never started. REL was already high when the first clock edge came,
-so no falling edge of REL and no clock edge with REL low had reached the registers, and Icarus left
-them unknown. The state machine never left its unknown state, CAL never rose, and TRIM read 0, so
-the loop ran at code 0. In silicon the asynchronous clear is held while REL is low, so this is a
-fault of the logic as simulated, which the transistor benches rely on. It is not yet mended and
-stands in signoff/pending.
+Both reach the code, VREF and residual of the powerup at tt with both supplies and the clock on
+time, and REL fell in neither. With the clock late the registers are cleared by the fall of REL
+at the start of the run (design notes, section Logic never cleared with a late clock), and the
+search begins six clocks after the first clock edge at 20.5 us, as it does after REL in the
+powerup at tt. The two runs took 1 min 47 s side by side.
 
 Crossings
 ---------
