@@ -18,10 +18,9 @@ SEG_W = 2.0
 SEG_L = 20.7
 R1_SEGS = 16
 R3_SEGS = 5
-RA_SEGS = 13
-RA_TRIM_L = 1.3
-RB_LONG = 22
-RB_LONG_L = 4 * SEG_L
+LONG_L = 4 * SEG_L
+SHORT_L = 24.89        # the remainder of Ra, and one piece of Rb to match it
+BANK_SIDE = "rb rb rb rb rb rb ra rb rb rb rb rb"
 DUMMY_SEGS = 2
 
 # pitches in um
@@ -151,36 +150,33 @@ for y in ring_y:
             square(CONT, x1 + 0.6 + 0.5 * k, y, 0.16)
 label(M1_PIN, M1_TEXT, "VSS", 0, 0)
 
-# resistor rows: unit segments above the array, Rb to its right
+# resistor rows: unit segments above the array, the divider bank to its right
 # R1 and R2 alternate in abba groups, R3 spread between them, the whole row mirrored about one R3 segment
 groups = ["r1 r2 r2 r1"] * (R1_SEGS // 4)
 every = len(groups) // (R3_SEGS // 2)
 half = " ".join(group + (" r3" if k % every == 0 else "") for k, group in enumerate(groups)).split()
 ptat = half + ["r3"] + half[::-1]
-row_a = ["d"] * DUMMY_SEGS + ptat + ["ra"] * RA_SEGS + ["trim"] + ["d"] * DUMMY_SEGS
-row_b = ["d"] * DUMMY_SEGS + ["rb"] * (RB_LONG + 1) + ["d"] * DUMMY_SEGS
+row_a = ["d"] * DUMMY_SEGS + ptat + ["d"] * DUMMY_SEGS
+
+# the bank mirrored about its middle ra segment, with the two short pieces on either side of it
+side = BANK_SIDE.split()
+row_b = ["d"] * DUMMY_SEGS + side + ["ra_short", "ra", "rb_short"] + side[::-1] + ["d"] * DUMMY_SEGS
 row_a_x = 1.0
 chains = {
     "r1": ("C", "X", "bottom"),
     "r2": ("C", "Y", "bottom"),
     "r3": ("Y", "E2", "bottom"),
-    "ra": ("VREF", "C", "bottom"),
+    "ra": ("VREF", "C", "top"),
     "rb": ("C", "VSS", "top"),
 }
 
 
-def segment_list(row, x0, y_of, dummy_l):
+def segment_list(row, x0, y_of, row_l):
     # x and y at the lower left of the poly
     out = []
     for k, name in enumerate(row):
-        length = SEG_L
-        if name == "trim":
-            name, length = "ra", RA_TRIM_L
-        elif name == "rb" and k < len(row) - DUMMY_SEGS - 1:
-            length = RB_LONG_L
-        elif name == "d":
-            length = dummy_l
-        out.append((name, x0 + k * SEG_PITCH, y_of(length), length))
+        length = SHORT_L if name.endswith("_short") else row_l
+        out.append((name.removesuffix("_short"), x0 + k * SEG_PITCH, y_of(length), length))
     return out
 
 
@@ -250,9 +246,9 @@ def channel(pins, y0, step):
     return ys, spans
 
 
-# Rb bank, top aligned with the array
+# divider bank, top aligned with the array
 row_b_top = array_h - 0.6
-segments_b = segment_list(row_b, array_w + 3.5, lambda length: row_b_top - length, RB_LONG_L)
+segments_b = segment_list(row_b, array_w + 3.5, lambda length: row_b_top - length, LONG_L)
 pins_b = pins_of(segments_b, "top")
 place(segments_b)
 

@@ -6,10 +6,12 @@ SEG_W = 2.0            # um, every rppd segment
 SEG_L = 20.7           # um, one unit segment (about 2.69 kohm)
 R1_SEGS = 16           # R1 = R2 = 3.2 R3, zero TC of VREF with the divider's own PTAT term
 R3_SEGS = 5
-RA_SEGS = 13
-RA_TRIM_L = 1.3        # um, extra piece of Ra that centres VREF at 1.200 V
-RB_LONG = 22           # Rb as 22 segments of four units plus one unit
-RB_LONG_L = 4 * SEG_L
+LONG_L = 4 * SEG_L     # um, the divider bank's segment
+SHORT_L = 24.89        # um, remainder of Ra and a piece of Rb to match it, for VREF of 1.200 V
+
+# divider segments in the order that the bank draws them
+RA = [LONG_L, SHORT_L, LONG_L, LONG_L]
+RB = [LONG_L] * 11 + [SHORT_L] + [LONG_L] * 11
 
 
 def chain(name, top, bottom, lengths, lines):
@@ -25,8 +27,8 @@ def main():
         "",
         "* divider lifts VREF from the core top node C",
     ]
-    chain("ra", "VREF", "C", [SEG_L] * RA_SEGS + [RA_TRIM_L], lines)
-    chain("rb", "C", "VSS", [RB_LONG_L] * RB_LONG + [SEG_L], lines)
+    chain("ra", "VREF", "C", RA, lines)
+    chain("rb", "C", "VSS", RB, lines)
     lines += ["", "* ptat branches"]
     chain("r1", "C", "X", [SEG_L] * R1_SEGS, lines)
     chain("r2", "C", "Y", [SEG_L] * R1_SEGS, lines)
