@@ -278,6 +278,25 @@ source lines stopped 0.05 um short of the tie ring (M1.b, every sink source open
 lay more than 20 um from a substrate tie (LU.b) until a tie strip was placed between the array and
 its buses.
 
+Ra and Rb in separate places
+----------------------------
+
+VREF follows Ra/Rb, yet Ra was first drawn at the end of the row of 20.7 um segments above the npn
+array and Rb in a bank of its own beside the array, so a gradient between the two places moved VREF.
+Both now share one bank of 82.8 um segments with two dummies at each end. Ra's three long segments
+lie at the middle and near the quarter points, and Ra's remainder and a piece of Rb of the same length
+sit on either side of the middle one. The bank is 12 um wider than Rb's was, and the core grew from
+24742 to 26377 um2.
+
+Ra went from 14 segments to 4 and lost 20 segment ends of about 17.5 ohm each (kit model, tt), whose
+TC of -950 ppm/C differs from the body's. By the kit model's segment resistances, short pieces of
+25.41 um would have held Ra/Rb exactly but raised Ra by 0.25 %, an estimated 0.7 mV of VREF through
+the Ra I_core term. The pieces are 24.89 um, which holds VREF at 27 C within 3 uV (1.203886 V
+before and 1.203889 V after, core, tt) and the balance point within 2 uV (1.200163 V and
+1.200165 V, core_balance, tt). The fewer ends move VREF by -0.31 mV at -40 C and +0.64 mV at 125 C
+(core, tt). A powerup at tt gave 1.20392 V, code 32 and 0.285 mV after calibration, both before
+and after.
+
 Held-code sweeps that found no operating point
 ----------------------------------------------
 

@@ -124,11 +124,12 @@ layout/ (`make layout` writes build/gds/). Each has a configuration of kind anal
 which checks it with the kit's DRC deck and LVS, extracts it, and simulates one row on the
 extracted netlist at the three corners. The figures below come from `signoff run` on each
 configuration in CI on a clean clone of commit 2dd5c6b; the .ci/run of commit 3351e2e passed all
-three again with the same drawings.
+three again with the same drawings. The bgr_core row comes from `signoff run signoff/bgr_core.toml`
+on commit 946405f, outside CI, after Ra and Rb were interleaved (doc/design_notes.rst).
 
 | Block | Area | Row | Limit | tt | ss_cold | ff_hot | Picture |
 |---|---|---|---|---|---|---|---|
-| bgr_core (24 and 192 npn units in common centroid with a ring of 64 dummies, interleaved rppd segments) | 24742 um2 | vref_balance (VREF at which X equals Y) | 1.188 to 1.21 V | 1.2002 V | 1.2030 V | 1.1946 V | doc/bgr_core.png |
+| bgr_core (24 and 192 npn units in common centroid with a ring of 64 dummies; R1 to R3 interleaved in one row of rppd segments, Ra and Rb in one bank, both with end dummies) | 26377 um2 | vref_balance (VREF at which X equals Y) | 1.188 to 1.21 V | 1.2002 V | 1.2030 V | 1.1948 V | doc/bgr_core.png |
 | ota_pair (ABBA rows with end dummies) | 1977 um2 | input_capacitance | at most 650 fF | 570 fF | 566 fF | 590 fF | doc/ota_pair.png |
 | trim_dac (unit fingers in point-symmetric pairs, dummy ring) | 6633 um2 | step_linearity (DNL) | at most 0.25 LSB | 0.014 LSB | 0.010 LSB | 0.021 LSB | doc/trim_dac.png |
 
