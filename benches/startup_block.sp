@@ -88,13 +88,14 @@ echo "rel_low_v = $&rel_low_v"
 echo "rel_low_ana_v = $&rel_low_ana_v"
 
 * avdd ramp of 10 us, dvdd present
+* The 60 us runs take steps of at most 20 ns: with 5 ns they cost 44 % more and gave the same rows.
 alterparam tup=10u
 alterparam avset=0
 alterparam alset=0
 alterparam thold=1
 alterparam tdown=2
 reset
-tran 10n 60u 0 5n
+tran 10n 60u 0 20n
 meas tran t_avdd when v(vdd)=$avdd_rise rise=1
 meas tran t_rel when v(rel)=1.0 rise=1
 let rel_delay_us = (t_rel - t_avdd)*1e6
@@ -125,14 +126,14 @@ alterparam tav0=0
 alterparam vsrc=0
 alterparam rsrc=100k
 reset
-tran 10n 60u 0 5n
+tran 10n 60u 0 20n
 let kick_ua = i(vkick)[length(time)-1]*1e6
 let vref_kick_v = v(vref)[length(time)-1]
 echo "kick_ua = $&kick_ua"
 echo "vref_kick_v = $&vref_kick_v"
 alterparam vsrc=1.2
 reset
-tran 10n 60u 0 5n
+tran 10n 60u 0 20n
 let kick_src12_ua = i(vkick)[length(time)-1]*1e6
 let vref_src12_v = v(vref)[length(time)-1]
 echo "kick_src12_ua = $&kick_src12_ua"
@@ -142,7 +143,7 @@ echo "vref_src12_v = $&vref_src12_v"
 alterparam vsrc=1.2
 alterparam rsrc=1k
 reset
-tran 10n 60u 0 5n
+tran 10n 60u 0 20n
 let vref_held_v = v(vref)[length(time)-1]
 let kick_off_na = i(vkick)[length(time)-1]*1e9
 echo "vref_held_v = $&vref_held_v"
@@ -151,7 +152,7 @@ alterparam vsrc=0.6
 alterparam rsrc=100k
 alterparam calhi=1
 reset
-tran 10n 60u 0 5n
+tran 10n 60u 0 20n
 let kick_cal_na = i(vkick)[length(time)-1]*1e9
 echo "kick_cal_na = $&kick_cal_na"
 .endc
