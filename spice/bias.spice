@@ -33,6 +33,7 @@ xmpq2 vbecol vbedrain VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ad=0.6p as=0.6p pd=4.6
 * Self-heating of xq3 is off: it dissipates under 1 uW, and its stiff thermal node stopped transients at
 * code edges with "Timestep too small".
 xq3 vbecol vbebase VSS VSS npn13G2 Nx=1 selft=0
+xcq3 vbecol VSS cap_cmim w=18u l=18u ; 0.5 pf, the vbe loop overshot a collector current step by 40 % without it
 xm5 vbedrain vbecol vbebase VSS sg13_hv_nmos w=5u l=2u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u ; follower closes loop
 xr1 vbebase VSS VSS rppd w=0.5u l=2489u b=0 ; same kind as r_s
 xmpz vbedrain vbedrain VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; ctat reference, 0.5 ua
