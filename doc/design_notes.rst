@@ -116,6 +116,17 @@ It carries about 0.5 uA, so its self-heating is well below 0.1 K, and the self-h
 instance was switched off (selft = 0). The dac_cmp run at tt then ran through. The npn13G2 units
 of the core and the start-up reference keep the kit's default.
 
+Ringing of the bias generator's vbe loop
+----------------------------------------
+
+The bias npn (xq3) and its source follower (xm5) form a loop that holds Vbe across R1. Its collector
+node carried only the follower's gate and 2 fF of wire, so the loop's crossover lay above the pole
+at the npn's base. A 20 nA step into the collector node of the bias generator alone (a throw-away
+deck with that node brought out as a port) overshot its final base voltage by 41.9 % at tt, 42.6 %
+at ss, -40 C, 2.7 V and 40.1 % at ff, 125 C, 3.6 V. With an ideal 0.5 pF on the collector in the
+same deck the overshoot was 0.6 %, 1.1 % and 0.3 %. The design carries it as a cap_cmim of 18 um by
+18 um (xcq3, the size that gives 0.5 pF in the latch), from commit d7c67c7.
+
 Loop start in the cold
 ----------------------
 
@@ -270,8 +281,8 @@ Layout slips met while drawing
 
 Each resistor chain of the core turns at alternate ends of its row, so its last node lands at the
 top for an odd count and at the bottom for an even one. When Ra lost a segment its end moved to a
-track where nothing else belongs to C, and C came out open. The script now sets each chain's
-starting side from its count. The first limits of the core's balance row (1.185 to 1.215 V) let a
+track where nothing else belongs to C, and C came out open. Each chain's starting side is now
+set by hand in the script's table of chains. The first limits of the core's balance row (1.185 to 1.215 V) let a
 Q1 unit wired to E2 pass, and were narrowed to 1.188 to 1.21 V. In the input pair the two rows had
 their own thick-oxide boxes 0.26 um apart (TGO.e), and one box now covers both. In the DAC the
 source lines stopped 0.05 um short of the tie ring (M1.b, every sink source open), and 42 fingers
@@ -353,6 +364,25 @@ other (FileNotFoundError on /tmp/bondpad_code_pre.py). Each layout script now ru
 folder of its own (TMPDIR in the Makefile). signoff run signoff/bgr_core.toml then passed with both
 faults caught; the whole .ci/run has not been repeated on that commit.
 
+VREF excursion as CAL changes
+-----------------------------
+
+The row vref_cal_excursion (at most 50 mV either way from the final VREF, while CAL is high and
+2 us after) stood at 54.06 mV at tt in a powerup of commit 6bff815. When CAL rises the keeper IK,
+whose output sits at AVDD while it is off, is switched onto VREF. In a powerup at tt, -40 C
+(sample 1, run with xtrtol 7) its cascode's gate bias vcp then dipped by about 240 mV and the beta
+multiplier's pmos gate by about 46 mV, and VREF rose by 25 mV within 150 ns. Two
+changes were tried on the powerup at tt, each in a copy of that run's netlist:
+
+- 5 pF from vcp to AVDD: 53.57 mV, with the same code, VREF and residual. Not taken.
+- the keeper left on VREF at all times (its switch gate tied to AVDD): 44.60 mV, but the supply
+  current rose from 39.19 to 50.62 uA, VREF moved by +0.30 mV and the residual from 0.285 to
+  0.308 mV. Not taken, since the keeper's 11 uA would flow for the life of the chip to save a
+  disturbance of a few microseconds at power-up, and the other corners were not run.
+
+Earlier, a PARK clock that brings VOA to the diode level before the loop closes took the figure
+at tt from 86 to 54 mV (doc/design_review.rst, C1). The row stays open.
+
 Run time
 --------
 
@@ -427,3 +457,31 @@ checks of signoff/bgr.toml, with nothing else on the machine); it ended SIGNOFF 
 failed on one fault build of bgr_core (fault builds racing, above). Both are still over the 45
 minutes that CI is held to, and under the 120 that it allows. The saving of xtrtol (a third of
 each powerup's iterations) waits on the stop at the bias npn.
+
+The CI run of commit 6bff815 took 3007 s, still over 45 minutes. Its durations, taken from the run
+folders of the .ci/run of b60fefa, add up to 301 minutes of one core, 126 of them the 83 powerups,
+52 the twelve start-up block runs, 48 the tc runs and 40 the DAC count. signoff queues the runs of
+a configuration in the order in which its rows first name their benches, the included limits'
+rows first, so the two powerup_slow runs (387 and 414 s) started 34 minutes in and ran alone at
+the end. Replaying those durations on eight cores gives 42.6 minutes for the queue as it was and
+39.7 minutes with the rows of powerup_slow and startup_block first among the project's own rows.
+In the start-up block bench the five 60 us runs took steps of at most 5 ns; at most 20 ns took the
+bench at tt from 239 s to 135 s (two runs side by side) with the same row figures to within 0.1 mV,
+which the replay puts at 36.6 minutes. Both changes are in commit fc03fde. A largest step of 50 ns
+in the DAC count saved 22 % but moved its largest step by 0.011 mV, so it was not taken, and a
+largest step of 2 us on the start-up block's 1 ms ramps (tried with 1 pF on the bias npn's
+collector) stopped at 0.35 ms at the bias npn.
+
+The stop at the bias npn with xtrtol 7 was looked at in one failing case (tt, -40 C, sample 1),
+which stops at 17.7572 us in a copy of its run folder. The bias nodes are still at that point; VOA
+is rising through 2 V after a decision. The stop came at the same time with 1 pF or 0.3 pF on the
+npn's collector and with 2 pF on both cascode gate biases, and with itl4 at 100. It moved to 34.8 us
+with 2 pF on vcn alone, and came earlier with gmin at 1e-11 (10.1 us) and with chgtol at 1e-12 or
+1e-13 (6.8 and 2.3 us). ngspice names in 'trouble with' the last device that
+reported a limited junction step, so the stop need not lie in xq3 itself. It is not mended, and
+xtrtol stays out.
+
+Copies of run folders that are simulated again by hand must take signoff's .spiceinit
+(build/signoff/NAME/spice/.spiceinit, with num_threads=1), not the kit's: with the kit's file
+ngspice runs two OpenMP threads, and with twelve such runs on the eight cores each took seven to
+twelve times its usual CPU time.
