@@ -1,22 +1,30 @@
 .subckt startup VREF IBS DVDD CAL REL VDD VSS
 
 * bias from ibs
-xmn0 IBS IBS VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; takes all of ibs, 0.5 ua
-xmnpb pb IBS VSS VSS sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; half
-xmppb pb pb VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmncs vcs IBS VSS VSS sg13_hv_nmos w=0.4u l=4u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u ; fifth
-xmpcs vcs vcs VDD VDD sg13_hv_pmos w=1u l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; weak diode for the cascode gate
+* The copy for top sets most of the spread of the dvdd threshold, so both pairs are 1:1 and large.
+* The nmos pair keeps the current density of the tails, so ibs stays near 0.71 v and so do their currents.
+xmn0 IBS IBS VSS VSS sg13_hv_nmos w=9.4u l=22u ng=1 ad=3.2p as=3.2p pd=19.48u ps=19.48u ; takes all of ibs, 0.5 ua, w set for 0.71 v on ibs
+xmnpb pb IBS VSS VSS sg13_hv_nmos w=9.4u l=22u ng=1 ad=3.2p as=3.2p pd=19.48u ps=19.48u ; same as mn0, 0.7 % one sigma
+xmppb pb pb VDD VDD sg13_hv_pmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; strong inversion, small gates keep pb fast
 
 * own reference, vbe plus ptat drop near 1.04 v
-xmps tops pb VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; twice pb, 0.5 ua
-xmpsc top vcs tops VDD sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cascode, holds top against avdd
+xmps top pb VDD VDD sg13_hv_pmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as mppb, long enough to need no cascode
 xrp top mid VSS rppd w=0.5u l=2000u b=0 ; zero tc of top, same kind as r_s
 xq mid mid VSS VSS npn13G2 Nx=1 selft=0
 
+* top precharge until ibs flows
+* Top is held near avdd until the bias runs and then falls onto its value, so the detectors, which
+* settle before top can charge, read bad meanwhile instead of good.
+xmqn ibsn IBS VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; beats the pull-up at every corner
+xmqp ibsn VSS VDD VDD sg13_hv_pmos w=0.5u l=200u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-up, still on near 1.3 v of avdd
+xmqi prn ibsn VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmqj prn ibsn VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpre top prn VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * taps of top for the dvdd threshold and the kicker
-xrd1h top d1 VSS rhigh w=0.5u l=123.2u b=0 ; hysteresis, shorted while dvdd is low
-xrd1a d1 vlow VSS rhigh w=0.5u l=113.8u b=0
-xrd2 vlow vkick VSS rhigh w=0.5u l=543.3u b=0
+xrd1h top d1 VSS rhigh w=0.5u l=122.9u b=0 ; hysteresis, shorted while dvdd is low
+xrd1a d1 vlow VSS rhigh w=0.5u l=91.1u b=0 ; both thresholds centred in their window
+xrd2 vlow vkick VSS rhigh w=0.5u l=566.3u b=0
 xrd3 vkick VSS VSS rhigh w=0.5u l=2299.7u b=0 ; 10 mohm in all, a fifth of the string current
 xmhd top dbad d1 VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
@@ -91,7 +99,8 @@ c_wire_vlow vlow VSS 5f
 c_wire_vkick vkick VSS 5f
 c_wire_tapa tapa VSS 5f
 c_wire_pb pb VSS 3f
-c_wire_vcs vcs VSS 2f
+c_wire_ibsn ibsn VSS 2f
+c_wire_prn prn VSS 2f
 c_wire_abad abad VSS 3f
 c_wire_dbad dbad VSS 3f
 c_wire_bbad bbad VSS 3f
