@@ -99,7 +99,7 @@ c_wire_vlow vlow VSS 5f
 c_wire_vkick vkick VSS 5f
 c_wire_tapa tapa VSS 5f
 c_wire_pb pb VSS 3f
-c_wire_ibs IBS VSS 5f
+c_wire_ibs IBS VSS 10f
 c_wire_ibsn ibsn VSS 2f
 c_wire_prn prn VSS 2f
 c_wire_abad abad VSS 3f
