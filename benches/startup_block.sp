@@ -41,7 +41,9 @@ cy y 0 5f
 cyb yb 0 2f
 cyin yin 0 2f
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* gmin of 1e-11, 10 pA at 1 V against the 25 nA of the smallest branch, carried the ss_cold run past
+* a stop at the bias npn at 2.29 ms, where the default of 1e-12 did not.
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 .control
 save v(vdd) v(dvdd) v(rel) v(y) v(vref) i(vsu) i(vsud) i(vkick)
 
