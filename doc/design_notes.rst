@@ -128,14 +128,51 @@ codes.
 Spread of the start-up reference
 --------------------------------
 
-On eight mismatch samples at tt the DVDD threshold fell to 0.912 V, below its own 0.92 V bound,
-and the AVDD thresholds spread by about 60 mV (one sigma). The reference node top spread by
-24.6 mV, almost all from the current that reaches its rppd resistor. About 5.8 % of current error
-came from the block's own copy of IBS, the pair of 2u/4u and 1u/4u nmos devices in moderate
-inversion, and the rest from IBS itself. A copy with sixteen times the area and the pmos side in
-strong inversion cut the spread of top to 8.8 mV on the same bench, but it lowered the kicker
-current, released REL up to 1.1 us before the AVDD threshold on a 10 us ramp at ss_cold, and was
-not run on the mismatch samples, so it was not taken. The row dvdd_good_fall_mismatch stays open.
+On eight mismatch samples at tt the DVDD threshold fell to 0.912 V (sample 8), below its own
+0.92 V bound, and the AVDD thresholds spread by about 60 mV (one sigma). The reference node top
+spread by 26.7 mV over 60 samples of the bias and the start-up block alone (tt), almost all from
+the current that reaches its rppd resistor. IBS itself varied by 2.0 %, which gives about 8.7 mV
+at top, and the block's own copy of IBS added about 5 %. Most of that came from the nmos pair
+(2u/4u and 1u/4u in moderate inversion, 7 mV um of threshold mismatch in the kit), less from
+the pmos pair (2u/4u and 4u/4u).
+
+The copy is now two 1:1 pairs at 0.5 uA. The nmos devices are 9.4u/22u at the former current
+density, so IBS stays at 0.71 V at every corner and the tails and the kicker keep their currents
+(kick_ua 4.04, 2.73 and 6.13 uA at tt, ss_cold and ff_hot, as before). The pmos devices are
+2u/16u in strong inversion. They need more drain voltage than the cascode left them, and top moved
+by 4.7 mV between 2.4 and 3.6 V of AVDD with the cascode and without it, so the cascode and its
+bias branch were taken out. Top then spread by 10.6 mV, mostly
+from IBS.
+
+A larger copy slows top, and the old block depended on a fast one. The detectors settle as soon
+as IBS flows, while top still has to charge, and against a low top both comparators read good.
+The old block escaped only because its small copy passed the overshoot of IBS at the bias
+start-up on to top, which then came down from above. With 8u/16u pmos devices REL rose at 2.45 V
+of AVDD at tt and pulsed high at 2.28 V at ss_cold on the 10 us ramp, and with a 20 us ramp at
+ff_hot the old block itself pulsed REL above 1 V at 1.98 V of AVDD. These ramps were run on a
+scratch deck of the bias and the start-up block with the kit's corners and signoff's seeds, which
+gave the same DVDD thresholds as the startup_block bench on all eight samples. Top is now pulled
+to AVDD through a pmos until IBS flows and then falls onto its value, so the detectors read bad
+until it has settled. On that deck, AVDD ramps of 3 to 100 us at tt, ss_cold and ff_hot each gave
+a single rise of REL, above the AVDD threshold and with top no more than 0.2 % under its final
+value. The precharge adds about 0.2 uA.
+The taps of the DVDD string were moved by 0.8 % to centre both thresholds between 0.92 and
+1.06 V.
+
+In signoff sim of startup_block and startup (every corner and the eight samples, commit 69d08ab)
+every row was met. The DVDD threshold fell at 0.946 to 0.975 V on the samples (0.946 V on sample
+8) and at 0.940 V at ff_hot, and rose at 1.027 V at most (ss_cold, 3.6 V). REL rose 1.2 to 4.0 us
+after AVDD passed its threshold on the 10 us ramp, where the old block gave 0.27 us at ff_hot.
+The AVDD thresholds lay between 2.536 and 2.593 V rising and 2.438 and 2.493 V falling on the
+samples, and at 2.609 V rising at ss_cold. The block takes 2.76 uA at tt (2.40 uA before). The
+powerup at tt gave REL at 10.36 us (10.02 us before), READY at 41.5 us and VREF of 1.2039 V, as
+before.
+
+Two earlier full runs of that bench each lost one sample to 'Timestep too small': at node ibs at
+25.9 us of the DVDD ramp (sample 7, commit eb9101c), and at the bias npn xq3 at 373 us of the ramp
+to 2.3 V of AVDD (sample 4, commit 2721ce4, 5 fF on IBS). Either run went through when any net
+near IBS was changed by a few fF, so these stops belong to the known stiffness of the bias
+start-up. The IBS net now carries 10 fF of wire load, as a net between blocks.
 
 Bridge edges into the kit buffers
 ---------------------------------
