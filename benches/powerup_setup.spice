@@ -27,7 +27,9 @@ cready ready 0 50f
 
 * A 1 Tohm shunt on every node keeps the matrix regular while the start-up's hysteresis switch floats, which
 * stopped one powerup at ff, -40 C with 'Timestep too small'.
-.option method=gear reltol=1e-4 abstol=1e-11 klu rshunt=1e12
+* gmin of 1e-11 carried the powerup at ff_hot, 125 C, sample 2 past a stop at the bias npn at 9 us
+* of the supply ramp, where the default of 1e-12 did not; it is 10 pA at 1 V.
+.option method=gear reltol=1e-4 abstol=1e-11 klu rshunt=1e12 gmin=1e-11
 .csparam tstop={tstop}
 .csparam tstep={tstep}
 .control
