@@ -82,8 +82,9 @@ limit and is listed in `signoff/pending`, together with every part not built yet
 The sweep of ss_cold sample 4 found its operating point only on the second try, with optran
 (doc/design_notes.rst). The DAC count adds a bench offset that follows the code, as the op-amp's
 own offset does in use; without it the core has no operating point at code 0 at -40 C (doc/design_notes.rst,
-Loop at code 0 in the cold). psrr_1k and phase_margin are judged on the schematics, not on the
-extracted blocks that the specification names (signoff/pending).
+Loop at code 0 in the cold). psrr_1k and phase_margin are judged on the schematics here; the
+configuration signoff/bgr_loop.toml judges the same figures with the drawn blocks extracted (see
+Drawn blocks).
 
 The rows of the project's own configuration, from the design review, are:
 
@@ -132,6 +133,17 @@ on commit 946405f, outside CI, after Ra and Rb were interleaved (doc/design_note
 | bgr_core (24 and 192 npn units in common centroid with a ring of 64 dummies; R1 to R3 interleaved in one row of rppd segments, Ra and Rb in one bank, both with end dummies) | 26377 um2 | vref_balance (VREF at which X equals Y) | 1.188 to 1.21 V | 1.2002 V | 1.2030 V | 1.1948 V | doc/bgr_core.png |
 | ota_pair (ABBA rows with end dummies) | 1977 um2 | input_capacitance | at most 650 fF | 570 fF | 566 fF | 590 fF | doc/ota_pair.png |
 | trim_dac (unit fingers in point-symmetric pairs, dummy ring) | 6633 um2 | step_linearity (DNL) | at most 0.25 LSB | 0.014 LSB | 0.010 LSB | 0.021 LSB | doc/trim_dac.png |
+
+The reference loop's rejection and stability are judged with the three blocks extracted in
+signoff/bgr_loop.toml, which runs the psrr and stb benches at the three corners. The bias generator,
+start-up block, switches, latch and level shifters are not drawn and come from their schematics there,
+so its two rows stay open (signoff/pending). `signoff run signoff/bgr_loop.toml` on commit 43b8882
+gave:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| psrr_1k_extracted | at least 45 dB | 70.5 dB | 69.3 dB | 71.5 dB |
+| phase_margin_extracted (10 pF) | at least 50 deg | 65.0 deg | 66.7 deg | 62.0 deg |
 
 Every configuration passes DRC with no error and LVS with a match. checks/own_rules.py measures
 LU.b and the wide-metal spacing rules on each drawn block as well (`make own-rules`, part of
