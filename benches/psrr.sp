@@ -13,9 +13,7 @@ xio code calin trim0 trim1 trim2 trim3 trim4 trim5 cal eq stb dvdd 0 static_io
 cload vref 0 10p
 
 .nodeset v(vref)=1.2 v(xana.x)=0.62 v(xana.y)=0.62
-* A 1 Tohm shunt on every node gives the extracted core's floating dummy nets a dc path, without which
-* the loop bench (stb) met a singular matrix at tt.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .control
 save vref
 op

@@ -17,9 +17,7 @@ vprobe vref vref_sw dc 0 ac 0
 iprobe 0 vref dc 0 ac 0
 
 .nodeset v(vref)=1.2 v(xloop.x)=0.62 v(xloop.y)=0.62
-* A 1 Tohm shunt on every node gives the extracted core's floating dummy nets a dc path, without which
-* the operating point at tt met a singular matrix.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .control
 save vref i(vprobe)
 alter vprobe ac = 1

@@ -535,3 +535,15 @@ Copies of run folders that are simulated again by hand must take signoff's .spic
 (build/signoff/NAME/spice/.spiceinit, with num_threads=1), not the kit's: with the kit's file
 ngspice runs two OpenMP threads, and with twelve such runs on the eight cores each took seven to
 twelve times its usual CPU time.
+
+The .ci/run of commit 9317c9a on a clean clone, with nothing else on the machine, took 47.6 minutes,
+37 of them (2216 s) the spec checks of signoff/bgr.toml, against 41 in the run of b60fefa. It is
+still over the 45 minutes that CI is held to. In that run the stb bench at tt found no operating
+point on the schematics with the 1 Tohm shunt that the extracted loop needs, which took
+phase_margin, loop_gain_1k, loop_crossover and the Miller capacitor fault with it. The shunt is now
+set for signoff/bgr_loop.toml alone ([spice] options), and the two benches are as before; `signoff
+sim signoff/bgr.toml stb psrr` then met all four rows at the three corners (phase margin 62.5 to
+67.1 deg) and bgr_loop gave the same figures as with the shunt in the decks. The whole .ci/run was
+not repeated after that change. Sample 1 of the start-up block at tt stopped at the bias npn 24 us
+into its DVDD-ramp run, with gmin at 1e-11, so its four mismatch rows are open.
+
