@@ -320,7 +320,7 @@ about 260 s in the run of b60fefa), the
 loop's rejection and phase margin are judged on the extracted blocks in a configuration of their own,
 signoff/bgr_loop.toml, with the psrr and stb benches alone. Its first run met a singular matrix at
 an extracted core net (net_109_115_54) in the stb bench's operating point at tt and fell back to a
-transient operating point; with a 1 Tohm shunt on every node in both benches it gave PSRR at 1 kHz of
+transient operating point; with a 1 Tohm shunt on every node (set in that configuration) it gave PSRR at 1 kHz of
 70.5, 69.3 and 71.5 dB and phase margin of 65.0, 66.7 and 62.0 deg at tt, ss_cold and ff_hot
 (commit 43b8882). A configuration of kind analog wants every cell drawn, so both rows stay open
 while the bias generator, start-up block, switches, latch and shifters are simulated from their

@@ -86,6 +86,18 @@ Loop at code 0 in the cold). psrr_1k and phase_margin are judged on the schemati
 configuration signoff/bgr_loop.toml judges the same figures with the drawn blocks extracted (see
 Drawn blocks).
 
+The .ci/run of commit 9317c9a on a clean clone, after the start-up block's matched copy of IBS, the
+bias loop's capacitor, the interleaved divider and gmin of 1e-11 in the powerups, gave these figures
+over all corners, temperatures and samples (the mismatch draws moved, since devices were added): VREF
+after calibration 1.1986 to 1.2071 V (1.2041 V at tt), vref_initial 1.1937 to 1.2277 V,
+offset_residual 0.0007 to 0.439 mV, vref_tc 4.3 to 94.4 ppm/C (94.4 at ss_cold sample 4), dac_lsb
+0.590 to 0.661 mV, psrr_1k 69.8 to 72.1 dB, ready_time 40.5 to 44.5 us and supply current 39.5 uA.
+In that run the stb bench at tt found no operating point with the shunt that the extracted loop
+needs; the shunt is now set in signoff/bgr_loop.toml alone, and `signoff sim signoff/bgr.toml stb
+psrr` on commit 646c8d9 met phase_margin (62.5 to 67.1 deg), loop_gain_1k and loop_crossover at the
+three corners. The start-up block's tt sample 1 stopped at the bias npn, so its four mismatch rows are
+open; the other seven samples give DVDD-good fall 0.952 to 0.973 V (signoff/pending).
+
 The rows of the project's own configuration, from the design review, are:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -176,8 +188,8 @@ make test
 ```
 
 `.ci/run` installs what is missing, builds everything from source and runs `make test`. It
-fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On a clean clone of commit 3351e2e on eight cores,
-with nothing else running, the whole of it took 57 minutes, 47 of them the run of
+fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On a clean clone of commit 9317c9a on eight cores,
+with nothing else running, the whole of it took 47.6 minutes, 37 of them the spec checks of
 signoff/bgr.toml, against the 45 minutes that it is held to (doc/design_notes.rst, run time).
 
 The two slow power-ups of the sign-off run can also be run alone: `make powerup-slow` (both rails
