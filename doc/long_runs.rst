@@ -81,8 +81,44 @@ run at 125 C with AVDD at 2.7 V. None is mended yet; they stand in signoff/pendi
 Mismatch
 --------
 
-``make mismatch64`` (64 powerups at tt and 27 C) has not been run on the design as it stands. The
-same command (with -j 3) was started at commit e0fd5cb, with the reduced extractions of the drawn
-blocks and xtrtol 7, and was stopped after 51 powerups, once that configuration had been
-dropped (doc/design_notes.rst, drawn blocks in the whole circuit): 5 of the 51 had stopped with
-'Timestep too small' at the bias npn. Its figures are not used.
+``make mismatch64`` ran at commit 9317c9a (with the stb and psrr decks of 646c8d9, which it does
+not use): 64 powerups at tt and 27 C with their mismatch samples, and the nominal run, on the
+schematics, eight at a time in about 15 minutes. All 65 ran to the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (64 samples and the nominal run)
+     - Lowest
+     - Highest
+     - Mean
+     - Sigma
+   * - offset before calibration
+     - -5.19 mV
+     - 5.52 mV
+     - -0.19 mV
+     - 2.39 mV
+   * - residual offset after calibration
+     - 0.002 mV
+     - 0.396 mV
+     - 0.160 mV
+     - 0.106 mV
+   * - code
+     - 23
+     - 42
+     - 31.8
+     - 4.2
+   * - VREF after calibration
+     - 1.1844 V
+     - 1.2210 V
+     - 1.2002 V
+     - 6.8 mV
+   * - READY
+     - 41.504 us
+     - 41.505 us
+     -
+     -
+
+Every residual is under the 0.8 mV of offset_residual. The target exited non-zero because the
+powerup's rows were judged as well, and vref_cal_excursion (54.1 mV at tt, nominal run) misses
+its 50 mV (signoff/pending).
