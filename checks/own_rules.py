@@ -88,8 +88,20 @@ def circle(radius):
         for k in range(sides)])
 
 
+def grown(ties, radius):
+    # Minkowski sum of the ties with the circle, taken over their convex parts: the sum distributes
+    # over a union, and that of two convex polygons is cheap, where that of a tie ring with its
+    # holes took minutes
+    disk = db.SimplePolygon(list(circle(radius).each_point_hull()))
+    parts = db.Region()
+    for polygon in ties.each():
+        for part in polygon.decompose_convex():
+            parts.insert(db.Polygon(part).minkowski_sum(disk, False))
+    return parts.merged()
+
+
 def within(area, ties, radius):
-    return (area - ties.minkowski_sum(circle(radius)).merged()).is_empty()
+    return (area - grown(ties, radius)).is_empty()
 
 
 def farthest_from_ties(area, ties, low, dbu):
@@ -134,7 +146,7 @@ def tie_violations(layout, cell):
     nact = (nactiv & pwell).merged()
 
     limit = round(TIE_REACH_UM / dbu)
-    reach = ptap.minkowski_sum(circle(limit)).merged() if not ptap.is_empty() else db.Region()
+    reach = grown(ptap, limit)
     found = []
     for polygon in nact.each():
         area = db.Region(polygon)
