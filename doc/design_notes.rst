@@ -547,3 +547,44 @@ sim signoff/bgr.toml stb psrr` then met all four rows at the three corners (phas
 not repeated after that change. Sample 1 of the start-up block at tt stopped at the bias npn 24 us
 into its DVDD-ramp run, with gmin at 1e-11, so its four mismatch rows are open.
 
+
+The own rule check (checks/own_rules.py) took 6.9 minutes of every CI run, 410 s of it for the
+substrate ties of bgr_core: the Minkowski sum of its tie ring, 1124 points with holes, with the
+445-sided circle of 20 um took 380 s. The sum distributes over a union, so the ties are now split
+into their convex parts, each summed with the circle and the results merged. On bgr_core at a
+radius of 2 um the two ways gave the same region (an XOR of zero area), the unit tests of the
+check pass, and the check of the three drawn blocks takes 2.8 s.
+
+Stops at the bias npn
+---------------------
+
+Every 'Timestep too small' of the whole-circuit and start-up benches names the bias generator's
+npn (xq3), and each run that stops does so again in a copy of its run folder. The cases below were
+run on copies of the run folders of the CI run of commit 9317c9a.
+
+With xtrtol 7, 19 of the 83 powerups stopped. Those that ran took 71 s on average with eight side
+by side, against 98 s in the CI run, so xtrtol would take about a quarter off the powerups. In the
+powerup at ff_hot, -40 C, sample 6, which stopped at 5.1 us, the inner nodes of the start-up
+block's pull-up of four 120 um PMOS in series (g2, g3) went to -9 and -10 V while AVDD was below
+a threshold, and the kicker's pull-up nodes to -0.4 V. Both PMOS of such a node are off then, and
+the node takes the charge that the device model's charge partition hands to a floating drain. With
+the four devices as one of 480 um, in a copy, that run went past 5.1 us and stopped at 20.7 us.
+With that change, 18 of the 19 runs stopped again with xtrtol 7, every one in the search, 150 to
+280 ns after EQ fell, while VOA slewed up; with xtrtol 3, one of the 19 stopped. The bias nodes
+were still in the last points before each stop. With xtrtol 7 and abstol at 1e-10, 12 of the
+first 34 runs stopped, the nominal run at ss_cold among them.
+
+The stop moves with anything that changes the path of the solution:
+
+- KLU in the DAC count (a fifth faster) stopped it at tt, 27 C, sample 1 at 7.3 us. Each of
+  ideal capacitors for the cap_cmim, no capacitor on the npn's collector, gmin at 1e-11 and abstol
+  at 1e-11 carried that run through, with the same figures to 0.1 uV.
+- abstol at 1e-11 in the start-up block bench carried sample 1 at tt past its stop, and all eight
+  samples then ran, but the nominal run at tt then stopped 373 us into the AVDD ramp. That deck ran
+  through when twelve more node voltages were saved.
+- 1 Gohm from the npn's collector to ground, a tenth of the conductance of its current source, did
+  not help the 19 powerups.
+
+The cause is not found. None of these changes went into the benches, which keep the settings of
+the CI run of 9317c9a, so xtrtol, KLU in the DAC count and the extracted core in signoff/bgr.toml
+still wait on it.
