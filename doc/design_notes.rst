@@ -576,9 +576,10 @@ first 34 runs stopped, the nominal run at ss_cold among them.
 
 The stop moves with anything that changes the path of the solution:
 
-- KLU in the DAC count (a fifth faster) stopped it at tt, 27 C, sample 1 at 7.3 us. Each of
-  ideal capacitors for the cap_cmim, no capacitor on the npn's collector, gmin at 1e-11 and abstol
-  at 1e-11 carried that run through, with the same figures to 0.1 uV.
+- KLU in the DAC count (a fifth faster) stopped it at tt, 27 C, sample 1 at 7.3 us. gmin at
+  1e-11 or abstol at 1e-11 carried that run through, with the same largest step to 0.1 uV. So did
+  ideal capacitors for the cap_cmim, or no capacitor on the npn's collector, but those change the
+  order of the mismatch draws, so they ran another sample.
 - abstol at 1e-11 in the start-up block bench carried sample 1 at tt past its stop, and all eight
   samples then ran, but the nominal run at tt then stopped 373 us into the AVDD ramp. That deck ran
   through when twelve more node voltages were saved.
