@@ -87,7 +87,7 @@ powerup-avdd-late: logic
 
 # long runs outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot,ff_cold,ss_passives_bcs,ff_passives_wcs
-BLOCK_BENCHES := core bias opamp_loop opamp_dac calsw latch lvl startup
+BLOCK_BENCHES := core bias opamp_loop opamp_dac dac calsw latch lvl startup
 
 crossings: logic
 	$(SIGNOFF) sim longruns/extra.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/longruns/crossings

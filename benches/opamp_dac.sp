@@ -69,8 +69,10 @@ set offset_32 = $&offset_32_mv
 set lsb_mean = $&lsb_mean_mv
 
 * half step at mid-scale
-let avdd = v(vdd)[0]
-alter vcal dc = $&avdd
+* AVDD is kept as a control variable, since a vector is lost with the plot of the next sweep
+let avdd_v = v(vdd)[0]
+set avdd = $&avdd_v
+alter vcal dc = $avdd
 alter vcalb dc = 0
 dc vcode 32 32 1
 let offset_h = (v(x) - v(y))*1e3
@@ -80,7 +82,7 @@ echo "offset_32_h_mv = $&offset_h"
 echo "h_step_mv = $&h_step_mv"
 echo "h_step_lsb = $&h_step_lsb"
 alter vcal dc = 0
-alter vcalb dc = $&avdd
+alter vcalb dc = $avdd
 
 * mean step at both ends of the temperature range and at room temperature
 dc vcode 0 63 63 temp -40 125 165

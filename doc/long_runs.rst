@@ -44,11 +44,14 @@ powerup at tt. The two runs took 1 min 47 s side by side.
 Crossings
 ---------
 
-The benches of ``make crossings`` ran at commit e0fd5cb, with the extracted core, pair and DAC
-(the same command with -j 3), at the six crossings of longruns/extra.toml: ss_cold_high (ss,
--40 C, AVDD 3.6 V, DVDD 1.08 V, passives at their worst), ff_hot_low (ff, 125 C, 2.7 V, 1.32 V,
-passives at their best), ss_hot (ss, 125 C, 2.7 V), ff_cold (ff, -40 C, 3.6 V), and the passives
-against the transistors (ss MOS with res, cap and hbt bcs; ff MOS with wcs), 48 runs in all.
+The benches of ``make crossings`` ran at commit 65502e7 on the schematics, at the six crossings of
+longruns/extra.toml: ss_cold_high (ss, -40 C, AVDD 3.6 V, DVDD 1.08 V, passives at their worst),
+ff_hot_low (ff, 125 C, 2.7 V, 1.32 V, passives at their best), ss_hot (ss, 125 C, 2.7 V), ff_cold
+(ff, -40 C, 3.6 V), and the passives against the transistors (ss MOS with res, cap and hbt bcs; ff
+MOS with wcs). The whole command took 5 minutes on eight cores. The DAC count (dac, the bench of
+the sign-off, at -40, 27 and 125 C at each crossing) was added to the target afterwards. It ran
+with opamp_dac, after the mend of opamp_dac below, by the same signoff sim command limited to
+those two benches, in 7 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -57,26 +60,33 @@ against the transistors (ss MOS with res, cap and hbt bcs; ff MOS with wcs), 48 
      - Ran
      - Figures
    * - core (VREF at mid-scale, -40 to 125 C)
-     - 5 of 6; ff_hot_low found no operating point
-     - VREF 1.1983 to 1.2120 V over the five
+     - 4 of 6; ss_passives_bcs and ff_passives_wcs found no operating point at -40 C
+     - VREF 1.1984 to 1.2129 V over the four
    * - bias
      - 6 of 6
-     - IK 8.95 to 15.18 uA, IK and IS within 0.74 % of the core current, start 6.1 to 8.7 us into a 10 us ramp
+     - IK 8.95 to 15.18 uA, IK and IS within 0.7 % of the core current, start 6.8 to 9.9 us into a 10 us ramp
    * - opamp_loop
      - 6 of 6
-     - phase margin 61.2 to 68.2 deg, crossover 0.75 to 1.10 MHz, PSRR at 1 kHz 69.1 to 71.7 dB
+     - phase margin 61.5 to 68.7 deg, PSRR at 1 kHz 69.5 to 72.2 dB
+   * - dac
+     - 18 of 18
+     - largest step 0.590 to 0.661 mV, step ratio 1.01 to 1.11, DNL at most 0.11 LSB
    * - calsw, latch, lvl
      - 6 of 6 each
      - every run finished; these benches have no rows, and their figures were not held against limits here
    * - startup (1 ms ramp)
-     - 4 of 6; ss_cold_high and ff_cold had not finished after 30 minutes
-     - VREF 1.1984 to 1.2120 V, start at 601 to 775 us on the four
+     - 6 of 6
+     - VREF 1.1985 to 1.2130 V, start at 556 to 775 us, REL at most 2.2 uV with AVDD at 2.3 V
    * - opamp_dac (a design bench outside signoff run)
-     - 0 of 6
-     - with the extracted DAC its dc sweep finds no operating point or leaves the code sweep unread
+     - 5 of 6; ff_cold found no operating point
+     - not valid: its dc sweep of the code falls to a second operating point (VREF near 0 V at some codes)
 
-The two startup runs that did not finish are both at -40 C with AVDD at 3.6 V, the failing core
-run at 125 C with AVDD at 2.7 V. None is mended yet; they stand in signoff/pending (crossings).
+The two core runs that fail are the bias npn's (xq3) 'Timestep too small' in the operating point
+at -40 C, with the passives at either end (doc/design_notes.rst, stops at the bias npn). Against
+the run of commit e0fd5cb, which used the extracted core, the startup bench now finishes at every
+crossing and the core at ff_hot_low. opamp_dac read AVDD from a vector that the next sweep had
+dropped; it now keeps it as a control variable, and its figures show that its loop does not hold.
+None of the failures is mended; they stand in signoff/pending (crossings).
 
 Mismatch
 --------
