@@ -265,6 +265,25 @@ e0fd5cb), and the drawn DAC passed DRC, LVS and its step_linearity (0.040 LSB) a
 higher on the bias generator's IZ output. A row that was met may not be given up for another, so
 the fingers are back at 1u by 4u and dac_step_ratio stays open.
 
+Attempt 2: fingers of 3u by 12u, nine times the area at the same W/L and current, a third of the
+threshold spread. At tt and 27 C the 8 samples gave 1.073 to 1.180 (signoff sim dac, schematic),
+but dac_lsb_drift came to 2.54 % (signoff sim dac_cmp, tt): from 0.600 mV at -40 C to 0.585 mV at
+125 C, the same fall as in attempt 1. IZ is the sum of a CTAT part (xmiz1, VBE over R1) and a PTAT
+part (xmiz2, the beta multiplier), whose shares set the step's drift. The fall of 2.5 % over 165 K
+is about -150 ppm/K, and the two parts differ by about 6000 ppm/K, so 2.5 % of IZ was moved from
+the CTAT to the PTAT part (xmiz1 2.126u to 2.03u, xmiz2 1.065u to 1.125u, IZ at 27 C unchanged).
+At tt that gave 0.595, 0.593 and 0.593 mV at -40, 27 and 125 C, a drift of 0.38 % (with 5 % moved:
+1.90 %, the other way), and 0.25 % at ss_cold and 0.35 % at ff_hot (signoff sim dac_cmp at each
+corner). With that bias the 8 samples gave 1.073 to 1.180 and dac_lsb 0.634 to
+0.666 mV over temperature at tt (signoff sim dac, tt, on the commit that took these changes).
+
+The drawn DAC then needed fewer rows: at 8 rows of 3 um fingers the middle of the array lay 20.7 um
+from the nearest substrate tie (LU.b, own rule check), and 6 rows left 4 of 204 places empty, which
+the drawing filled with fingers whose gate sat on IZ, a device that the schematic lacks (LVS). At 5
+rows of 40 columns the 200 fingers fill the array, and it passed DRC, LVS, LU.b and step_linearity
+(0.039 to 0.055 LSB, signoff run signoff/trim_dac.toml) at 32294 um2 against 6633, a strip of about
+573 by 56 um with its switches below.
+
 Self-heating of the npn units
 -----------------------------
 

@@ -10,15 +10,15 @@ sys.modules["pya"] = db
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # sizing, as in the schematic: every sink is a whole number of one finger
-FINGER_W = 1.0
-FINGER_L = 4.0
+FINGER_W = 3.0
+FINGER_L = 12.0
 REFERENCE_FINGERS = 72
 BIT_FINGERS = [2, 4, 8, 16, 32, 64]
 HALF_FINGERS = 1
 FIXED_HALF_FINGERS = 1
 SWITCH_W = 1.0
 SWITCH_L = 0.45
-ROWS = 10
+ROWS = 5
 
 # pitches and spacings
 COLUMN_PITCH = FINGER_L + 1.5

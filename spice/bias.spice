@@ -41,8 +41,8 @@ c_wire_v vbedrain VSS 3f
 c_wire_c vbecol VSS 2f
 
 * iz, ctat and ptat parts
-xmiz1 izc vbedrain VDD VDD sg13_hv_pmos w=2.126u l=4u ng=1 ad=0.64p as=0.64p pd=4.85u ps=4.85u ; ctat part, half
-xmiz2 izc pgate VDD VDD sg13_hv_pmos w=1.065u l=4u ng=1 ad=0.32p as=0.32p pd=2.73u ps=2.73u ; ptat part, sets zero tc of iz r_s
+xmiz1 izc vbedrain VDD VDD sg13_hv_pmos w=2.03u l=4u ng=1 ad=0.61p as=0.61p pd=4.66u ps=4.66u ; ctat part, about 0.25 ua
+xmiz2 izc pgate VDD VDD sg13_hv_pmos w=1.125u l=4u ng=1 ad=0.34p as=0.34p pd=2.85u ps=2.85u ; ptat part, its share holds the dac step flat from -40 to 125 c
 xmizc IZ vcp izc VDD sg13_hv_pmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * ibs
