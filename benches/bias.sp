@@ -1,7 +1,7 @@
-bias currents into their loads, match of ik and is to the core, iz times r_s, start-up and recovery
+bias currents into their loads, match of the keeper ik to the core, iz times r_s, start-up
 
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-xbias ib iz ik is ibs vdd 0 bias
+xbias ib iz ik ibs vdd 0 bias
 
 * loads at their operating points
 vib vibhead ib 0
@@ -9,16 +9,9 @@ vibload vdd vibhead 1.1
 viz iz 0 0.7
 vibs ibs 0 0.7
 
-* ik and is reach their loads through switches as in the calibration switches
-vik ikload 0 1.2
-vis isload 0 1.2
-xswkn ik on ikload 0 sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xswkp ik off ikload vdd sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xswsn is on isload 0 sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xswsp is off isload vdd sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-von on 0 dc {vdd} pwl(0 0 {ramp} {vdd} {topen} {vdd} {topen+5n} 0 {tclose} 0 {tclose+5n} {vdd})
-voff off 0 dc 0 pwl(0 0 {topen} 0 {topen+5n} {vdd} {tclose} {vdd} {tclose+5n} 0)
-.param ramp=10u topen=1 tclose=2
+* ik feeds VREF at all times, so its load is a source at VREF
+vik ik 0 1.2
+.param ramp=10u
 
 * core at VREF = 1.2 V for its own current
 vref vref 0 1.2
@@ -30,7 +23,7 @@ vrcopy rcopy 0 0.1
 
 .option method=gear reltol=1e-4
 .control
-save i(vdd) i(vib) i(viz) i(vibs) i(vik) i(vis) i(vref) v(vdd)
+save i(vdd) i(vib) i(viz) i(vibs) i(vik) i(vref) v(vdd)
 
 * start-up on a 10 us ramp
 tran 20n 40u
@@ -39,8 +32,7 @@ let ib_end = i(vib)[length(time)-1]
 let iz_end = i(viz)[length(time)-1]
 let ibs_end = i(vibs)[length(time)-1]
 let ik_end = i(vik)[length(time)-1]
-let is_end = -i(vis)[length(time)-1]
-let late = (i(vib) lt 0.9*ib_end) + (i(viz) lt 0.9*iz_end) + (i(vibs) lt 0.9*ibs_end) + (i(vik) lt 0.9*ik_end) + (-i(vis) lt 0.9*is_end)
+let late = (i(vib) lt 0.9*ib_end) + (i(viz) lt 0.9*iz_end) + (i(vibs) lt 0.9*ibs_end) + (i(vik) lt 0.9*ik_end)
 let start_10us_us = vecmax(time*(late gt 0))*1e6
 echo "start_10us_us = $&start_10us_us"
 
@@ -52,88 +44,56 @@ let ib_end = i(vib)[length(time)-1]
 let iz_end = i(viz)[length(time)-1]
 let ibs_end = i(vibs)[length(time)-1]
 let ik_end = i(vik)[length(time)-1]
-let is_end = -i(vis)[length(time)-1]
-let late = (i(vib) lt 0.9*ib_end) + (i(viz) lt 0.9*iz_end) + (i(vibs) lt 0.9*ibs_end) + (i(vik) lt 0.9*ik_end) + (-i(vis) lt 0.9*is_end)
+let late = (i(vib) lt 0.9*ib_end) + (i(viz) lt 0.9*iz_end) + (i(vibs) lt 0.9*ibs_end) + (i(vik) lt 0.9*ik_end)
 let tlate = vecmax(time*(late gt 0))
 let start_1ms_us = tlate*1e6
 let start_1ms_avdd_v = tlate/1m*v(vdd)[length(time)-1]
 echo "start_1ms_us = $&start_1ms_us"
 echo "start_1ms_avdd_v = $&start_1ms_avdd_v"
 
-* ik and is open for 20 us, then connected again
+* currents at the end of a 10 us ramp
 alterparam ramp=10u
-alterparam topen=30u
-alterparam tclose=50u
 reset
-tran 10n 60u
+tran 10n 40u
 let n = length(time)-1
 let ib_ua = i(vib)[n]*1e6
 let iz_ua = i(viz)[n]*1e6
 let ibs_ua = i(vibs)[n]*1e6
 let ik_ua = i(vik)[n]*1e6
-let is_ua = -i(vis)[n]*1e6
 let core_ua = -i(vref)[n]*1e6
 let ik_match_pct = 100*(ik_ua/core_ua - 1)
-let is_match_pct = 100*(is_ua/core_ua - 1)
 let bias_idd_ua = -(i(vdd)[n] + i(vik)[n])*1e6
 echo "ib_ua = $&ib_ua"
 echo "iz_ua = $&iz_ua"
 echo "ibs_ua = $&ibs_ua"
 echo "ik_ua = $&ik_ua"
-echo "is_ua = $&is_ua"
 echo "core_ua = $&core_ua"
 echo "ik_match_pct = $&ik_match_pct"
-echo "is_match_pct = $&is_match_pct"
 echo "bias_idd_ua = $&bias_idd_ua"
-let shut = time gt 50u
-let kbad = abs(i(vik)/i(vik)[n] - 1) gt 0.02
-let sbad = abs(i(vis)/i(vis)[n] - 1) gt 0.02
-let bbad = abs(i(vib)/i(vib)[n] - 1) gt 0.02
-let zbad = abs(i(viz)/i(viz)[n] - 1) gt 0.02
-let ik_recover_us = (vecmax(time*shut*kbad) - 50u)*1e6
-let is_recover_us = (vecmax(time*shut*sbad) - 50u)*1e6
-let ib_recover_us = (vecmax(time*shut*bbad) - 50u)*1e6
-let iz_recover_us = (vecmax(time*shut*zbad) - 50u)*1e6
-echo "ik_recover_us = $&ik_recover_us"
-echo "is_recover_us = $&is_recover_us"
-echo "ib_recover_us = $&ib_recover_us"
-echo "iz_recover_us = $&iz_recover_us"
 
-* match and iz r_s across temperature, switches closed
-alterparam topen=1
-alterparam tclose=2
-reset
+* match and iz r_s across temperature
 option temp=-40
 op
 let kerr = 100*(i(vik)/i(vref)*(-1) - 1)
-let serr = 100*(i(vis)/i(vref) - 1)
 let izrs = i(viz)*0.1/(-i(vrcopy))
 set kerr_cold = $&kerr
-set serr_cold = $&serr
 set izrs_cold = $&izrs
 option temp=27
 op
 let kerr = 100*(i(vik)/i(vref)*(-1) - 1)
-let serr = 100*(i(vis)/i(vref) - 1)
 let izrs = i(viz)*0.1/(-i(vrcopy))
 set kerr_room = $&kerr
-set serr_room = $&serr
 set izrs_room = $&izrs
 option temp=125
 op
 let kerr = 100*(i(vik)/i(vref)*(-1) - 1)
-let serr = 100*(i(vis)/i(vref) - 1)
 let izrs = i(viz)*0.1/(-i(vrcopy))
 set kerr_hot = $&kerr
-set serr_hot = $&serr
 set izrs_hot = $&izrs
-let errs = vector(6)
+let errs = vector(3)
 let errs[0] = $kerr_cold
 let errs[1] = $kerr_room
 let errs[2] = $kerr_hot
-let errs[3] = $serr_cold
-let errs[4] = $serr_room
-let errs[5] = $serr_hot
 let izrs_all = vector(3)
 let izrs_all[0] = $izrs_cold
 let izrs_all[1] = $izrs_room
@@ -141,18 +101,12 @@ let izrs_all[2] = $izrs_hot
 let ik_match_cold_pct = errs[0]
 let ik_match_room_pct = errs[1]
 let ik_match_hot_pct = errs[2]
-let is_match_cold_pct = errs[3]
-let is_match_room_pct = errs[4]
-let is_match_hot_pct = errs[5]
 let match_worst_pct = vecmax(abs(errs))
 let iz_rs_mv = izrs_all[1]*1e3
 let iz_rs_drift_pct = 100*(vecmax(izrs_all) - vecmin(izrs_all))/mean(izrs_all)
 echo "ik_match_cold_pct = $&ik_match_cold_pct"
 echo "ik_match_room_pct = $&ik_match_room_pct"
 echo "ik_match_hot_pct = $&ik_match_hot_pct"
-echo "is_match_cold_pct = $&is_match_cold_pct"
-echo "is_match_room_pct = $&is_match_room_pct"
-echo "is_match_hot_pct = $&is_match_hot_pct"
 echo "match_worst_pct = $&match_worst_pct"
 echo "iz_rs_mv = $&iz_rs_mv"
 echo "iz_rs_drift_pct = $&iz_rs_drift_pct"

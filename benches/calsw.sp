@@ -14,13 +14,10 @@ vlow low_in 0 0
 xbuf_l low_l low_in dvdd 0 sg13g2_buf_1
 xup_l low_l call calbl dvdd avdd 0 lvlup
 
-* keeper and sink as kit mirrors with the drain sizes of the bias outputs
+* keeper as a kit mirror with the drain size of the bias output, on VREF at all times as in use
 iref_k refk 0 0.96u
 xmkd refk refk avdd avdd sg13_hv_pmos w=5u l=4u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
-xmk ik refk avdd avdd sg13_hv_pmos w=60u l=4u ng=12 ad=9p as=10.5p pd=63.6u ps=74.2u
-iref_s avdd refs 0.96u
-xmsd refs refs 0 0 sg13_hv_nmos w=20u l=4u ng=4 ad=3p as=4.5p pd=21.2u ps=31.8u
-xms is refs 0 0 sg13_hv_nmos w=240u l=4u ng=48 ad=36p as=37.5p pd=254.4u ps=265u
+xmk vref refk avdd avdd sg13_hv_pmos w=60u l=4u ng=12 ad=9p as=10.5p pd=63.6u ps=74.2u
 
 * switches on the core, op-amp output as 1.215 V behind 2 kohm, op-amp inputs as 300 fF
 xcore vref x y 0 bgr_core
@@ -30,7 +27,7 @@ rvoa voa_src voa 2k
 cvoa voa 0 200f
 cinp inp 0 300f
 cinn inn 0 300f
-xsw x y voa vref inp inn ik is cal calb avdd 0 calsw
+xsw x y voa vref inp inn cal calb avdd 0 calsw
 
 * on-resistance, 15 uA pushed from sources 1.5 V above the far side
 vxr xr 0 0.8
@@ -42,9 +39,7 @@ vor or_src 0 2.7
 rpr pr_src inpr 100k
 rnr nr_src innr 100k
 ror or_src voar 100k
-xswr xr yr voar vrefr inpr innr ikr isr cal calb avdd 0 calsw
-cikr ikr 0 20f
-cisr isr 0 20f
+xswr xr yr voar vrefr inpr innr cal calb avdd 0 calsw
 
 * leakage at the open switches, calibration held with VOA at either rail and 50 mV between X and Y
 vxl xl 0 0.80
@@ -52,31 +47,25 @@ vyl yl 0 0.75
 vrl vrefl 0 1.2
 vol0 voal0 0 0
 vol1 voal1 0 {vdd}
-xswl0 xl yl voal0 vrefl inpl0 innl0 ikl0 isl0 calh calbh avdd 0 calsw
-xswl1 xl yl voal1 vrefl inpl1 innl1 ikl1 isl1 calh calbh avdd 0 calsw
+xswl0 xl yl voal0 vrefl inpl0 innl0 calh calbh avdd 0 calsw
+xswl1 xl yl voal1 vrefl inpl1 innl1 calh calbh avdd 0 calsw
 cl0 inpl0 0 300f
 cl1 innl0 0 300f
 cl2 inpl1 0 300f
 cl3 innl1 0 300f
-cl4 ikl0 0 20f
-cl5 isl0 0 20f
-cl6 ikl1 0 20f
-cl7 isl1 0 20f
 
-* leakage in closed loop, keeper drain at AVDD and sink drain at ground
+* leakage in closed loop
 vxc xc 0 0.80
 vyc yc 0 0.75
 vrc vrefc 0 1.2
 voc voac 0 1.2
-vikc ikc 0 {vdd}
-visc isc 0 0
-xswc xc yc voac vrefc inpc innc ikc isc call calbl avdd 0 calsw
+xswc xc yc voac vrefc inpc innc call calbl avdd 0 calsw
 cl8 inpc 0 300f
 cl9 innc 0 300f
 
 .option method=gear reltol=1e-4
 .control
-save cal x y vref voa inp inn xsw.gx xsw.gy inpr innr voar i(vxr) i(vyr) i(vrr) i(vrl) i(vol0) i(vol1) i(vyl) i(vyc) i(vikc) i(visc) i(vrc) i(voc)
+save cal x y vref voa inp inn xsw.gx xsw.gy inpr innr voar i(vxr) i(vyr) i(vrr) i(vrl) i(vol0) i(vol1) i(vyl) i(vyc) i(vrc) i(voc)
 tran 1n 9u
 
 * on-resistance, closed loop at 1.9 us and calibration at 5.9 us
@@ -96,12 +85,8 @@ let i_cl = (2.7 - vo0) / 100k * 1e6
 meas tran lk_out0 avg i(vol0) from=5u to=5.9u
 meas tran lk_out1 avg i(vol1) from=5u to=5.9u
 meas tran lk_y avg i(vyl) from=5u to=5.9u
-meas tran lk_ik avg i(vikc) from=1u to=1.9u
-meas tran lk_is avg i(visc) from=1u to=1.9u
 let leak_out_na = 1e9 * ((abs(lk_out0) gt abs(lk_out1)) * abs(lk_out0) + (abs(lk_out0) le abs(lk_out1)) * abs(lk_out1))
 let leak_inn_y_na = 1e9 * abs(lk_y)
-let leak_ik_na = 1e9 * abs(lk_ik)
-let leak_is_na = 1e9 * abs(lk_is)
 meas tran lk_x avg i(vyc) from=1u to=1.9u
 let leak_inn_x_na = 1e9 * abs(lk_x)
 
@@ -166,8 +151,6 @@ echo "calsw_ron_test_ua = $&i_cl"
 echo "calsw_leak_out_na = $&leak_out_na"
 echo "calsw_leak_inn_y_na = $&leak_inn_y_na"
 echo "calsw_leak_inn_x_na = $&leak_inn_x_na"
-echo "calsw_leak_ik_na = $&leak_ik_na"
-echo "calsw_leak_is_na = $&leak_is_na"
 echo "calsw_bbm_v = $&bbm_v"
 echo "calsw_inj_vref_rise_mv = $&inj_vref_rise_mv"
 echo "calsw_inj_vref_fall_mv = $&inj_vref_fall_mv"

@@ -11,16 +11,14 @@ vlow low_in 0 0
 xbuf cal_l low_in dvdd 0 sg13g2_buf_1
 xup cal_l cal calb dvdd avdd 0 lvlup
 
-* keeper and sink nodes held near their operating points
-vik ik 0 1.2
-vis is 0 1.2
+* VREF is forced, so the keeper current that feeds it in use is left out
 
 * op-amp output as a swept source behind 2 kohm, op-amp inputs as 300 fF
 vvoa voa_src 0 1.2
 rvoa voa_src voa 2k
 cinp inp 0 300f
 cinn inn 0 300f
-xsw x y voa vref inp inn ik is cal calb avdd 0 calsw
+xsw x y voa vref inp inn cal calb avdd 0 calsw
 xcore vref x y 0 bgr_core
 cvref vref 0 10p
 

@@ -4,9 +4,8 @@ trim dac in closed loop, all 64 codes, the half step and the drift of the step o
 
 vdd vdd 0 {vdd}
 
-xbias ib iz ik is ibs vdd 0 bias
-vik ik 0 1.2
-vis is 0 1.2
+* the keeper ik feeds VREF, as in use
+xbias ib iz vref ibs vdd 0 bias
 vibs ibs 0 0.6
 
 * code bits at AVDD levels, decoded from the swept code so that one dc sweep visits every code

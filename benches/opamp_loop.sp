@@ -6,10 +6,8 @@ vdd vdd 0 dc {vdd} ac 0
 vmoa vdd vdd_oa 0
 vmbias vdd vdd_bias 0
 
-* bias with its unused outputs held at their operating points
-xbias ib iz ik is ibs vdd_bias 0 bias
-vik ik 0 1.2
-vis is 0 1.2
+* bias with its unused output held at its operating point, and the keeper ik on VREF as in use
+xbias ib iz vref ibs vdd_bias 0 bias
 vibs ibs 0 0.6
 
 * mid-scale code, closed loop
@@ -49,7 +47,7 @@ xcore vref x y 0 bgr_core
 op
 let vref_v = v(vref)
 let offset_mv = (v(x) - v(y))*1e3
-let core_ua = i(vmout)*1e6
+let out_ua = i(vmout)*1e6
 let opamp_idd_ua = i(vmoa)*1e6
 let tail_ua = @n.xoa.xmt.nsg13_hv_pmos[ids]*1e6
 let second_nmos_ua = @n.xoa.xm6.nsg13_hv_nmos[ids]*1e6
@@ -58,7 +56,7 @@ let v_d1 = v(xoa.d1)
 let v_d2 = v(xoa.d2)
 echo "vref_v = $&vref_v"
 echo "offset_mv = $&offset_mv"
-echo "core_ua = $&core_ua"
+echo "out_ua = $&out_ua"
 echo "opamp_idd_ua = $&opamp_idd_ua"
 echo "tail_ua = $&tail_ua"
 echo "second_nmos_ua = $&second_nmos_ua"

@@ -1,10 +1,10 @@
 .subckt open_loop AVDD DVDD VSS VREF VREF_SW INN_SW INN_AMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL EQ STB
 
 * bgr_ana with two nets brought out, the output switch side of VREF and the op-amp's INN
-xbias ib iz ik is ibs AVDD VSS bias
+xbias ib iz VREF_SW ibs AVDD VSS bias
 xcore VREF x y VSS bgr_core
 xamp inp INN_AMP voa ib iz cal_h calb_h eq_h eqb_h t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b AVDD VSS opamp
-xsw x y voa VREF_SW inp INN_SW ik is cal_h calb_h AVDD VSS calsw
+xsw x y voa VREF_SW inp INN_SW cal_h calb_h AVDD VSS calsw
 xstart VREF ibs DVDD cal_h rel_h AVDD VSS startup
 xlatch voa VREF stb_h cmp_h AVDD VSS latch
 

@@ -6,9 +6,8 @@ input capacitance of the op-amp at INP, 1 MHz, with the drawn pair in its own op
 
 vdd vdd 0 {vdd}
 
-xbias ib iz ik is ibs vdd 0 bias
+xbias ib iz ik ibs vdd 0 bias
 vik ik 0 1.2
-vis is 0 1.2
 vibs ibs 0 0.6
 
 * mid-scale code, loop closed, Cc in

@@ -12,12 +12,11 @@ vsu vdd vddsu 0
 vsud dvdd dvddsu 0
 
 * bias with its other outputs on their loads
-xbias ib iz ik is ibs vdd 0 bias
+xbias ib iz ik ibs vdd 0 bias
 vib vibhead ib 0
 vibload vdd vibhead 1.1
 viz iz 0 0.7
 vik ik 0 1.2
-vis is 0 1.2
 
 xsu vrefsu ibs dvddsu cal rel vddsu 0 startup
 

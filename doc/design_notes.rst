@@ -222,7 +222,7 @@ clock of integration, every decision read low up to 0.45 mV below the balance, a
 one came at 0.6 mV. EQ left D1 at the level of D2, 9.7 mV above the level at which the second stage
 carries its closed-loop current, and in 0.5 us the first stage moves D1 by only about six times the
 residual. This bias is what put the residuals of the whole powerups between 0.47 and 0.84 mV.
-EQ now ties D1 to OUT, so the second stage is a diode at the sink's current and D1 starts each bit
+EQ now ties D1 to OUT, so the second stage is a diode at its closed-loop current and D1 starts each bit
 where OUT carries that current. With two clocks a bit that still needed a residual between 0.15 and
 0.45 mV below the balance. Each bit now takes three clocks (EQ for one, STB at the falling edge of
 the third), so the first stage integrates for 1.5 us, and six bits of plus and minus a quarter LSB
@@ -450,7 +450,55 @@ changes were tried on the powerup at tt, each in a copy of that run's netlist:
   disturbance of a few microseconds at power-up, and the other corners were not run.
 
 Earlier, a PARK clock that brings VOA to the diode level before the loop closes took the figure
-at tt from 86 to 54 mV (doc/design_review.rst, C1). The row stays open.
+at tt from 86 to 54 mV (doc/design_review.rst, C1).
+
+Attempt 3 looked at both edges in a powerup at tt with VREF, VOA, D1 and the Miller capacitor's
+nodes written out. The largest part came at the fall of CAL (-54.7 mV, against +37.4 mV at the
+rise). At the fall two things happen at once. The keeper's 11.4 uA leaves VREF in one step, which
+the op-amp takes up only after about 0.3 us, and the output switch joins VREF to VOA, which the
+park holds at the diode level, 0.55 V lower. The Miller capacitor keeps its charge through CAL, so it
+gave no kick. Runs on copies of that netlist (tt, one change each) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - At the CAL rise
+     - After the CAL fall
+   * - none
+     - +37.4 mV
+     - -54.7 mV
+   * - keeper off through a 0.5 us RC on its switch gate
+     - -311 mV (VREF unheld while the gate rose)
+     - -34.4 mV
+   * - keeper current steered to ground while the loop is closed (11 uA more supply current)
+     - -10.7 mV
+     - -53.7 mV
+   * - keeper on VREF at all times (11 uA more supply current)
+     - -10.1 mV
+     - -45.5 mV
+   * - as above, and a weak output switch before the strong one (ideal delay)
+     - not judged (the ideal delay held the strong switch on)
+     - -20.2 mV
+   * - as above, and the output pmos xm7 cut from 25 to 14 units
+     - not judged
+     - -13.2 mV
+
+So the design now feeds IK into VREF at all times and takes 11 units out of xm7, which leaves the
+supply current and the second stage's current in closed loop as they were (about 14 uA, as during
+EQ). The sink IS, which held the second stage at that current during CAL while xm7 carried 25 uA, is
+no longer needed and is gone with its branch of the bias generator. The output switch closes in two
+steps: a weak switch (0.5u/10u) at once and the strong one as its gate ramps through a 0.5u/80u pmos
+into 0.15 pF, about 0.8 us to 2 V at tt. A first cut with a 0.5u/40u pmos gave 24.4 mV, since the
+strong switch closed while VOA was still 21 mV under VREF. Its gate at first fell about 3 ns after
+gy as CAL rose, and EQ, which rises with CAL, pulled VREF down by 116 mV through the switch in that
+time, so CAL now pulls that gate down directly.
+
+With these changes the powerup gave 14.2 mV at tt, 18.0 mV at ss_cold and 20.8 mV at ff_hot
+(signoff sim powerup, nominal runs, schematics), with the supply current at 38.9 uA at tt
+(39.5 uA before), the same code (32) and a residual of 0.290 mV. The calsw bench's charge step on
+VREF went from +72.7 to -3.8 mV at the CAL rise and from -16.0 to -0.7 mV at the fall. The change
+was read by a reviewer who had no part in it (doc/design_review.rst).
 
 Run time
 --------
@@ -608,3 +656,11 @@ The stop moves with anything that changes the path of the solution:
 The cause is not found. None of these changes went into the benches, which keep the settings of
 the CI run of 9317c9a, so xtrtol, KLU in the DAC count and the extracted core in signoff/bgr.toml
 still wait on it.
+
+When the keeper went onto VREF and the sink branch left the bias generator, the mismatch draws moved,
+and the start-up block's bench at tt stopped at the bias npn on samples 1, 2, 5 and 6, each in
+another of its runs (signoff sim startup_block at tt). Sample 6 stopped 9.9 us into a 10 us AVDD
+ramp as REL rose, with every bias node steady in the last points. A copy of that run alone, which
+took 5 s, ran through with no rshunt, with the default gmin, with trap or with KLU, and stopped
+again with itl4 at 50. KLU in the whole bench carried samples 2, 5 and 6 and the nominal runs,
+but sample 1 then stopped at 795 us, so it was not taken either.

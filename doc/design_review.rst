@@ -50,8 +50,10 @@ in ``signoff/pending`` where they are not met.
      - With the output switch open the second stage carries the core's current too, so the
        comparator trips at another level than the closed loop.
      - serious
-     - While CAL is high the sink IS takes the core current from VOA, and the latch compares
-       VOA with the kept VREF.
+     - The keeper IK feeds the core at all times and the output pmos carries only the second
+       stage's closed-loop current, so the second stage carries the same current with the switch
+       open. The latch compares VOA with the kept VREF. (Until the keeper change a sink IS took
+       the core current from VOA while CAL was high.)
      - row cmp_matches_loop (dac.cmp_loop_diff_mv)
    * - 6
      - On a slow ramp REL can rise near 1.3 to 1.5 V of AVDD, where the tail and the DAC are
@@ -136,7 +138,7 @@ in ``signoff/pending`` where they are not met.
      - EQ leaves VOA 0.73 to 0.90 V below VREF, so every decision starts biased, and the last
        two are taken in mid-swing.
      - serious
-     - EQ ties D1 to OUT, so the second stage is a diode at the sink's current, and each bit
+     - EQ ties D1 to OUT, so the second stage is a diode at its closed-loop current, and each bit
        takes three clocks, so the first stage integrates for 1.5 us before STB.
      - row quarter_lsb_decisions (dac_cmp.quarter_lsb_wrong, six bits at plus and minus a
        quarter LSB with the logic's EQ, STB and the latch), and row offset_residual

@@ -1,10 +1,10 @@
 .subckt bgr_ana AVDD DVDD VSS VREF REL CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL EQ STB
 
 * reference loop
-xbias ib iz ik is ibs AVDD VSS bias
+xbias ib iz VREF ibs AVDD VSS bias
 xcore VREF x y VSS bgr_core
 xamp inp inn voa ib iz cal_h calb_h eq_h eqb_h t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b AVDD VSS opamp
-xsw x y voa VREF inp inn ik is cal_h calb_h AVDD VSS calsw
+xsw x y voa VREF inp inn cal_h calb_h AVDD VSS calsw
 xstart VREF ibs DVDD cal_h rel_h AVDD VSS startup
 xlatch voa VREF stb_h cmp_h AVDD VSS latch
 

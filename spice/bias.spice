@@ -1,4 +1,4 @@
-.subckt bias IB IZ IK IS IBS VDD VSS
+.subckt bias IB IZ IK IBS VDD VSS
 
 * beta multiplier
 xmn1 ngate ngate VSS VSS sg13_hv_nmos w=40u l=2u ng=2 ad=6p as=12p pd=40.6u ps=81.2u ; wide, keeps ptat straight
@@ -62,16 +62,8 @@ xmibc IB vcn ibd VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * ik as ptat plus ctat, shaped like the core current
 xmikp ikc pgate VDD VDD sg13_hv_pmos w=45.73u l=4u ng=9 ad=6.9p as=7.8p pd=49.3u ps=59.5u ; 9.15 units
 xmikc ikc vbedrain VDD VDD sg13_hv_pmos w=18.33u l=4u ng=4 ad=2.8p as=3.7p pd=20.1u ps=26.9u ; 4.58 of mpz
-xmikk IK vcp ikc VDD sg13_hv_pmos w=20u l=1u ng=4 ad=3p as=4p pd=22u ps=28u ; cascode keeps ikc still while IK is open
+xmikk IK vcp ikc VDD sg13_hv_pmos w=20u l=1u ng=4 ad=3p as=4p pd=22u ps=28u ; cascode holds ikc whatever VREF does
 c_wire_ik ikc VSS 5f
 
-* is, a twelfth of ik into its own diode
-xmisp isr pgate VDD VDD sg13_hv_pmos w=3.86u l=4u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xmisc isr vbedrain VDD VDD sg13_hv_pmos w=1.649u l=4u ng=1 ad=0.5p as=0.5p pd=3.9u ps=3.9u ; trimmed for narrow width
-xmisk isref vcp isr VDD sg13_hv_pmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmisd isref isref VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u ; own diode, so is recovery does not disturb ib
-xmis isd isref VSS VSS sg13_hv_nmos w=48u l=4u ng=12 ad=7.2p as=8.4p pd=52u ps=60u ; twelve units
-xmisk2 IS vcn isd VSS sg13_hv_nmos w=20u l=1u ng=4 ad=3p as=4p pd=22u ps=28u
-c_wire_is isref VSS 3f
 
 .ends bias

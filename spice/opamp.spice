@@ -17,7 +17,7 @@ xmbc VBC VBC VSS VSS sg13_hv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 xdac n4 n3 IZ T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B CAL CALB VDD VSS trim_dac
 
 * equalizer
-* EQ ties D1 to OUT, so the second stage is a diode at the sink's current and D1 starts each bit at the level
+* EQ ties D1 to OUT, so the second stage is a diode at the current of xm7 and D1 starts each bit at the level
 * that holds OUT at its closed-loop current. Half-size dummies take back the channel charge.
 xmeq D1 EQ OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmeq1 D1 EQB D1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -25,7 +25,7 @@ xmeq2 OUT EQB OUT VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68
 
 * second stage
 xm6 OUT D1 VSS VSS sg13_hv_nmos w=42.5u l=1u ng=17 ad=7.2p as=7.7p pd=45.4u ps=48u ; same density as xm4 at the closed-loop current
-xm7 OUT IB VDD VDD sg13_hv_pmos w=100u l=2u ng=25 ad=17p as=17.7p pd=108u ps=112u ; 25 units
+xm7 OUT IB VDD VDD sg13_hv_pmos w=56u l=2u ng=14 ad=9.5p as=10.2p pd=60.5u ps=64.7u ; 14 units; with the keeper on VREF the output still sources 25 ua
 
 * miller compensation, taken out while CAL is high
 xcc OUT cz cap_cmim w=18.3u l=18.3u ; crossover above 0.7 mhz at ss, -40 c

@@ -13,7 +13,10 @@ diode at its closed-loop current. EQ then falls, the first stage integrates the 
 a clock and a half, and STB fires the latch at the falling edge of the third clock. A half-step
 unit is on while CAL is high, so the search rounds to the nearest code. After the sixth bit EQ
 parks the output at the diode level for one clock, the loop closes, and READY rises six clocks
-later, about 41.5 us after the start of a 10 us supply ramp at typical.
+later, about 41.5 us after the start of a 10 us supply ramp at typical. The loop closes in two steps:
+a weak switch first, so that the op-amp lifts its own output to VREF, and the strong output switch
+about 0.8 us later at typical. A keeper current equal to the core's feeds VREF at all times, so VREF sees no
+step in its load as CAL rises or falls, and the op-amp's output stage carries that much less.
 
 Every analog block is a hand-written SPICE subcircuit on sg13_hv MOS, npn13G2, rppd, rhigh and
 cap_cmim. The logic is synthesisable SystemVerilog and runs inside the transistor benches
@@ -25,7 +28,7 @@ through ngspice's d_cosim on Icarus Verilog.
  AVDD ──┬─────────────────────────────────────────────────────────────┐
         │                                                             │
       bias ──IB, IZ──► opamp (ota_pair, trim_dac) ──VOA──► calsw ──► VREF ──► bgr_core
-        │  ──IK, IS──────────────────────────────────────► calsw      │       (Ra, Rb, R1..R3,
+        │  ──IK (keeper)────────────────────────────────────────────► │       (Ra, Rb, R1..R3,
         │                      ▲ INP, INN ◄── calsw ◄── X, Y ◄────────┼────── Q1 ×24, Q2 ×192)
         │                      │ T0..T5, CAL, EQ                      │
         └─IBS─► startup ◄──────┼─────────────────────── VREF ─────────┤
@@ -45,9 +48,9 @@ through ngspice's d_cosim on Icarus Verilog.
 | Input pair | spice/ota_pair.spice, drawn by layout/ota_pair.py | INP INN S D1 D2 VDD |
 | Trim DAC | spice/trim_dac.spice, drawn by layout/trim_dac.py | D1 D2 IZ T0..T5 T0B..T5B H HB VDD VSS |
 | Op-amp (hierarchy) | spice/opamp.spice | INP INN OUT IB IZ CAL CALB EQ EQB T0..T5 T0B..T5B VDD VSS |
-| Bias | spice/bias.spice | IB IZ IK IS IBS VDD VSS |
+| Bias | spice/bias.spice | IB IZ IK IBS VDD VSS |
 | Start-up | spice/startup.spice | VREF IBS DVDD CAL REL VDD VSS |
-| Calibration switches | spice/calsw.spice | X Y VOA VREF INP INN IK IS CAL CALB VDD VSS |
+| Calibration switches | spice/calsw.spice | X Y VOA VREF INP INN CAL CALB VDD VSS |
 | Latch | spice/latch.spice | INP INN STB Q VDD VSS |
 | Level shifters | spice/lvlup.spice, spice/lvldn.spice | A Y YB VDDL VDDH VSS |
 | Analog top (hierarchy) | spice/bgr_ana.spice | AVDD DVDD VSS VREF REL CMP TRIM0..5 CAL EQ STB |
@@ -103,8 +106,8 @@ The rows of the project's own configuration, from the design review, are:
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | rel_steady (falls of REL in a powerup) | 0 | 0 | 0 | 0 | powerup |
-| vref_held_in_cal (VREF drop with the loop open) | at most 50 mV | 9.4 mV | 11.2 mV | 12.5 mV | powerup |
-| vref_cal_excursion (either way, CAL high and 2 us after) | at most 50 mV | **54.1 mV** | 41.9 mV | **72.8 mV** | powerup |
+| vref_held_in_cal (VREF drop with the loop open) | at most 50 mV | 14.2 mV | 9.9 mV | 16.0 mV | powerup (signoff sim, keeper on VREF) |
+| vref_cal_excursion (either way, CAL high and 2 us after) | at most 50 mV | 14.2 mV | 18.0 mV | 20.8 mV | powerup (signoff sim, keeper on VREF) |
 | cmp_matches_loop (static trip against closed loop) | at most 0.1 mV | 0.0023 mV | 0.0005 mV | 0.0029 mV | dac_cmp |
 | quarter_lsb_decisions (six bits at plus and minus a quarter LSB) | 0 wrong | 0 | 0 | 0 | dac_cmp |
 | half_step_rounds | 0.25 to 0.75 LSB | 0.496 LSB | 0.499 LSB | 0.495 LSB | dac_cmp |
