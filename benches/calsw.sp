@@ -14,7 +14,8 @@ vlow low_in 0 0
 xbuf_l low_l low_in dvdd 0 sg13g2_buf_1
 xup_l low_l call calbl dvdd avdd 0 lvlup
 
-* keeper as a kit mirror with the drain size of the bias output, on VREF at all times as in use
+* keeper as a kit mirror with the drain size of the bias output, on VREF at all times as in use, but from a
+* fixed reference that does not follow the core over the corners, so VREF drifts while the loop is open
 iref_k refk 0 0.96u
 xmkd refk refk avdd avdd sg13_hv_pmos w=5u l=4u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
 xmk vref refk avdd avdd sg13_hv_pmos w=60u l=4u ng=12 ad=9p as=10.5p pd=63.6u ps=74.2u
@@ -65,7 +66,7 @@ cl9 innc 0 300f
 
 .option method=gear reltol=1e-4
 .control
-save cal x y vref voa inp inn xsw.gx xsw.gy inpr innr voar i(vxr) i(vyr) i(vrr) i(vrl) i(vol0) i(vol1) i(vyl) i(vyc) i(vrc) i(voc)
+save cal x y vref voa inp inn xsw.gx xsw.gy xsw.gs inpr innr voar i(vxr) i(vyr) i(vrr) i(vrl) i(vol0) i(vol1) i(vyl) i(vyc) i(vrc) i(voc)
 tran 1n 9u
 
 * on-resistance, closed loop at 1.9 us and calibration at 5.9 us
@@ -93,10 +94,18 @@ let leak_inn_x_na = 1e9 * abs(lk_x)
 * break before make, the higher of the two switch gates at its lowest through each edge
 let gx = v(xsw.gx)
 let gy = v(xsw.gy)
+let gs = v(xsw.gs)
 let gate_low = (gx lt gy) * gx + (gx ge gy) * gy
+let strong_low = (gx lt gs) * gx + (gx ge gs) * gs
 meas tran bbm_rise max gate_low from=1.99u to=2.3u
 meas tran bbm_fall max gate_low from=5.99u to=6.3u
+meas tran bbm_strong max strong_low from=1.99u to=2.3u
 let bbm_v = (bbm_rise gt bbm_fall) * bbm_rise + (bbm_rise le bbm_fall) * bbm_fall
+let bbm_v = (bbm_v gt bbm_strong) * bbm_v + (bbm_v le bbm_strong) * bbm_strong
+
+* ramp of the strong output switch's gate after the loop closes
+meas tran gs_low min v(xsw.gs) from=5.99u to=9u
+meas tran gs_up when v(xsw.gs)=2.0 rise=1 from=6u
 
 * charge injection, a step before and after each edge with the drift taken out from a later window
 * The keeper and core currents differ slightly, so VREF drifts while the loop is open.
@@ -106,7 +115,7 @@ let tr0 = cal_rise - 5n
 let tr1 = cal_rise + 200n
 let tr2 = cal_rise + 400n
 let tf0 = cal_fall - 5n
-let tf1 = cal_fall + 200n
+let tf1 = gs_up + 300n
 meas tran vr_r0 find v(vref) at=$&tr0
 meas tran vr_r1 find v(vref) at=$&tr1
 meas tran vr_r2 find v(vref) at=$&tr2
@@ -152,6 +161,9 @@ echo "calsw_leak_out_na = $&leak_out_na"
 echo "calsw_leak_inn_y_na = $&leak_inn_y_na"
 echo "calsw_leak_inn_x_na = $&leak_inn_x_na"
 echo "calsw_bbm_v = $&bbm_v"
+let gs_ramp_us = (gs_up - cal_fall) * 1e6
+echo "calsw_gs_ramp_us = $&gs_ramp_us"
+echo "calsw_gs_low_v = $&gs_low"
 echo "calsw_inj_vref_rise_mv = $&inj_vref_rise_mv"
 echo "calsw_inj_vref_fall_mv = $&inj_vref_fall_mv"
 let drift_mv_us = drift * 1e-3

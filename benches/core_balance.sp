@@ -11,7 +11,7 @@ vlow low_in 0 0
 xbuf cal_l low_in dvdd 0 sg13g2_buf_1
 xup cal_l cal calb dvdd avdd 0 lvlup
 
-* VREF is forced, so the keeper current that feeds it in use is left out
+* VREF follows the swept source, so the keeper current that feeds it in use is left out
 
 * op-amp output as a swept source behind 2 kohm, op-amp inputs as 300 fF
 vvoa voa_src 0 1.2

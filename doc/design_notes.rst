@@ -663,4 +663,7 @@ another of its runs (signoff sim startup_block at tt). Sample 6 stopped 9.9 us i
 ramp as REL rose, with every bias node steady in the last points. A copy of that run alone, which
 took 5 s, ran through with no rshunt, with the default gmin, with trap or with KLU, and stopped
 again with itl4 at 50. KLU in the whole bench carried samples 2, 5 and 6 and the nominal runs,
-but sample 1 then stopped at 795 us, so it was not taken either.
+but sample 1 then stopped at 795 us, so it was not taken either. A second try in the deck itself
+(reset, then KLU, then trap, for a run that ends early) carried all four stopped samples through,
+with the mismatch draws unchanged, but signoff counts a run whose log holds the first stop as
+failed, so the retry was taken out again.

@@ -154,7 +154,7 @@ in ``signoff/pending`` where they are not met.
      - VREF jumps by +40 mV for about 1.5 us when CAL rises, and by +32 mV and -20 mV when it
        falls, while only the drop is measured.
      - minor
-     - The excursion is measured both ways. It is not yet reduced.
+     - The excursion is measured both ways, and the keeper change reduced it (C1, K1 to K5).
      - row vref_cal_excursion (powerup.vref_cal_excursion_mv)
    * - S6
      - 4 of 24 held-code dc sweeps of the tc bench find no operating point.
@@ -194,9 +194,9 @@ residuals from -0.4 to +0.4 mV, and worked the rest by hand from their waveforms
        keeper opens.
      - serious
      - A PARK clock with EQ high now brings OUT to the diode level before the loop closes, which
-       took the excursion at tt from 86 to 54 mV. The keeper's disturbance at the CAL rise is
-       not mended (steering IK and IS into a held dump node is the fix proposed).
-     - row vref_cal_excursion (listed in signoff/pending)
+       took the excursion at tt from 86 to 54 mV. The keeper now feeds VREF at all times and the
+       output switch closes in two steps, which took it to 14.2 mV (K1 to K5 below).
+     - row vref_cal_excursion
    * - C2
      - During EQ VOA sits at the diode level, 0.47 V (ss_cold) and 0.64 V (ff_hot) below VREF,
        so a residual must lift VOA by that gap in 1.5 us. The search decides 0.100 mV (ss_cold)
@@ -226,3 +226,69 @@ residuals from -0.4 to +0.4 mV, and worked the rest by hand from their waveforms
 Areas the reviewer found sound: the READY timing (42.5 us at ss_cold, REL may come up to about
 19.9 us), the headroom of the second stage during EQ, the charge of the EQ switch (about 2 uV at the
 input), the latch's kickback (about 1 uV at the input) and the logic's sequences.
+
+Review of the keeper and output switch change
+---------------------------------------------
+
+The change that feeds IK into VREF at all times, cuts the output pmos to 14 units, drops the sink IS
+and closes the output switch in two steps (doc/design_notes.rst, VREF excursion as CAL changes) was
+read against the specification by a reviewer who had no part in it. The reviewer ran calsw, startup
+and stb at the three corners, powerup and bias at tt, and copies of the powerup deck at the three
+corners with waveforms written out, and of the stb deck with the strong switch's gate held at fixed
+voltages. psrr, dac_cmp, opamp_loop, startup_block, powerup_slow, tc and the mismatch samples were
+not run by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At the CAL rise EQ's shifter output leads CAL's and the strong switch's gate, so EQ pulls VOA
+       to the diode level while the switch is still on. VREF dips 13.5 mV at tt, which is the whole
+       of the tt figure (15.3 mV at ff_hot, 6.7 mV at ss_cold).
+     - minor
+     - Not mended. The reviewer's copy with a second pull-down of the gate from EQ gave 8.3 mV at the
+       rise (13.6 mV in all). Raising CAL a clock before EQ in the logic is the other fix proposed.
+     - row vref_cal_excursion (14.2, 18.0 and 20.8 mV)
+   * - K2
+     - At the CAL fall the dummy on VREF (gate gx) gives its charge at once while the strong switch
+       closes 0.7 to 1.4 us later, a step of -4.5 mV at tt. VREF then sags through the weak switch
+       (-20.8 mV at ff_hot, that corner's figure), and at ss_cold VOA winds up 30 mV above VREF and
+       VREF jumps +18.0 mV at 1.5 us, inside the 2 us window. With the weak switch alone the loop
+       has 116 to 278 kHz of crossover and 51 to 66 deg of margin.
+     - minor
+     - Not mended. Proposed: drive the dummy from the complement of the strong switch's gate.
+     - row vref_cal_excursion
+   * - K3
+     - While the strong switch's gate passes its threshold the loop's phase margin falls to 50.4 deg
+       at tt and 44.4 deg at ff_hot (gate held at 1.80 to 1.83 V), for about 0.1 us.
+     - minor
+     - Accepted, since it lasts a tenth of a microsecond once per power-up. The phase_margin row
+       judges the closed loop in steady state (62.1 to 68.2 deg).
+     - bench stb (steady state only)
+   * - K4
+     - The strong switch's gate undershoots to -0.33 V as the loop closes, from the weak pmos's
+       gate coupling, which delays its ramp by about 0.1 us.
+     - minor
+     - Accepted. The calsw bench now prints the lowest level of that gate.
+     - bench calsw (calsw_gs_low_v)
+   * - K5
+     - The calsw bench did not see the strong switch: no break-before-make against gx, no ramp time,
+       and its fall window ended before the switch closed.
+     - minor
+     - The bench now takes the break-before-make of gx against the strong gate too, prints the
+       ramp time to 2 V (0.77 us at tt) and reads the fall step 0.3 us after the gate reaches 2 V.
+     - bench calsw (calsw_bbm_v, calsw_gs_ramp_us, calsw_inj_vref_fall_mv)
+
+The reviewer also found stale comments on the output pmos, the keeper of the calsw bench and the
+core_balance bench, which were corrected. Areas the reviewer found sound: start-up with the keeper on
+VREF at the three corners (VREF 1.1985 to 1.2069 V, REL at 2.3 V of AVDD at most 2 uV), the match of
+IK to the core (within 0.5 % from -40 to 125 C), break-before-make of the strong gate against gx
+(16 mV at tt), the strong switch's on-resistance (115 to 199 ohm) and leakage (1.04 nA at ff_hot),
+the case of CAL rising while the gate still ramps (it cannot, since CAL rises again at least 6 us
+after it fell), and the residual, code and READY timing at the three corners.

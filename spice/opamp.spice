@@ -25,7 +25,7 @@ xmeq2 OUT EQB OUT VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68
 
 * second stage
 xm6 OUT D1 VSS VSS sg13_hv_nmos w=42.5u l=1u ng=17 ad=7.2p as=7.7p pd=45.4u ps=48u ; same density as xm4 at the closed-loop current
-xm7 OUT IB VDD VDD sg13_hv_pmos w=56u l=2u ng=14 ad=9.5p as=10.2p pd=60.5u ps=64.7u ; 14 units; with the keeper on VREF the output still sources 25 ua
+xm7 OUT IB VDD VDD sg13_hv_pmos w=56u l=2u ng=14 ad=9.5p as=10.2p pd=60.5u ps=64.7u ; 14 units, the keeper on VREF gives the core the rest
 
 * miller compensation, taken out while CAL is high
 xcc OUT cz cap_cmim w=18.3u l=18.3u ; crossover above 0.7 mhz at ss, -40 c
