@@ -179,6 +179,14 @@ samples, and at 2.609 V rising at ss_cold. The block takes 2.76 uA at tt (2.40 u
 powerup at tt gave REL at 10.36 us (10.02 us before), READY at 41.5 us and VREF of 1.2039 V, as
 before.
 
+The bench startup_ramps now holds those ramps: AVDD from 0 V in 20, 50, 100 and 300 us with DVDD
+present, in the start-up block's own bench circuit (benches/startup_setup.spice). On each ramp the
+logic-side REL must stay under 0.3 V while AVDD is below 2.3 V and rise exactly once. In signoff sim
+at the three corners (commit that added it) REL stayed under 3 uV below 2.3 V and rose once on all
+four ramps, and each run took about 90 s. With VREF held at 1.2 V through 100 kohm the core pulls
+it to 0.77 to 0.91 V, and at tt the kicker then gives 3.4 and 4.2 uA on 2 of the 10 runs (0.7 nA or
+less on the others, kick_src12_ua), which no row judges, since in use the loop holds VREF.
+
 Two earlier full runs of that bench each lost one sample to 'Timestep too small': at node ibs at
 25.9 us of the DVDD ramp (sample 7, commit eb9101c), and at the bias npn xq3 at 373 us of the ramp
 to 2.3 V of AVDD (sample 4, commit 2721ce4, 5 fF on IBS). Either run went through when any net

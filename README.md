@@ -123,6 +123,8 @@ The rows of the project's own configuration, from the design review, are:
 | dvdd_good_fall_high_avdd (AVDD 3.6 V) | at least 0.92 V | | 0.968 V | | startup_block |
 | shifter_floor (AVDD 2.7 and 3.6 V) | at most 0.9 V | 0.76 V | 0.86 V | 0.60 V | lvl_cross |
 | rel_low_avdd_ramp (logic-side REL) | at most 0.3 V | 0.0 V | 0.0 V | 0.0 V | startup_block |
+| rel_low_mid_ramps (logic-side REL below 2.3 V of AVDD, ramps of 20 to 300 us) | at most 0.3 V | 0.0 V | 0.0 V | 0.0 V | startup_ramps (signoff sim) |
+| rel_once_mid_ramps (ramps on which REL does not rise exactly once) | 0 | 0 | 0 | 0 | startup_ramps (signoff sim) |
 | avdd_late_ready, avdd_late_vref (DVDD first, 1 ms AVDD ramp) | READY after the search, 1.164 to 1.236 V | READY after the search, 1.2039 V | | | powerup_slow |
 | slow_ramp_cold_vref, slow_ramp_cold_residual (1 ms ramps, AVDD 3.6 V) | 1.164 to 1.236 V, at most 0.8 mV | | 1.2068 V, 0.284 mV | | powerup_slow |
 
