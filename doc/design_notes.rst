@@ -675,3 +675,7 @@ but sample 1 then stopped at 795 us, so it was not taken either. A second try in
 (reset, then KLU, then trap, for a run that ends early) carried all four stopped samples through,
 with the mismatch draws unchanged, but signoff counts a run whose log holds the first stop as
 failed, so the retry was taken out again.
+With the npn's thermal node taken off the kit's VBIC instance in a scratch copy of the model file,
+samples 1, 5 and 6 ran through and sample 2 stopped at 10.0 us, and a powerup at tt whose clock came
+from a digital oscillator stopped at 17.0 us with or without the thermal node, so the thermal node
+is not the cause either.
