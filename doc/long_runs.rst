@@ -86,7 +86,14 @@ at -40 C, with the passives at either end (doc/design_notes.rst, stops at the bi
 the run of commit e0fd5cb, which used the extracted core, the startup bench now finishes at every
 crossing and the core at ff_hot_low. opamp_dac read AVDD from a vector that the next sweep had
 dropped; it now keeps it as a control variable, and its figures show that its loop does not hold.
-None of the failures is mended; they stand in signoff/pending (crossings).
+The core bench now sweeps from 25 C up to 125 C and down to -40 C, as the tc sweep does, with the
+same 1 Tohm shunt. On the commit that made that change it ran at all six crossings (signoff sim
+longruns/extra.toml core, the six crossings, about a minute), with VREF 1.1985 to 1.2130 V and the
+core's top node 0.850 to 0.857 V at -40 C. opamp_dac, run the same way on that commit (with the
+keeper now on VREF in that bench too), still falls to VREF near 0 V at some codes at five crossings
+and found no operating point at ff_hot_low. Its sweep has no start-up kicker, so the zero-current
+state of the core is a solution of it; the DAC's figures are judged by the dac and dac_cmp benches.
+opamp_dac stands in signoff/pending (crossings).
 
 Mismatch
 --------
