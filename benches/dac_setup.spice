@@ -20,7 +20,8 @@ xb2 trim2 b2 dvdd 0 sg13g2_buf_1
 xb3 trim3 b3 dvdd 0 sg13g2_buf_1
 xb4 trim4 b4 dvdd 0 sg13g2_buf_1
 xb5 trim5 b5 dvdd 0 sg13g2_buf_1
-vcalin calin 0 dc 0 pwl(0 0 {tstair} 0 {tstair + 2n} {calin})
+* CAL rises in 20 ns: with a 2 ns edge the run at ff_hot stopped at the bias npn 60 ns after it
+vcalin calin 0 dc 0 pwl(0 0 {tstair} 0 {tstair + 20n} {calin})
 xcal cal calin dvdd 0 sg13g2_buf_1
 xeq eq eqin dvdd 0 sg13g2_buf_1
 xstb stb stbin dvdd 0 sg13g2_buf_1

@@ -292,6 +292,16 @@ rows of 40 columns the 200 fingers fill the array, and it passed DRC, LVS, LU.b 
 (0.039 to 0.055 LSB, signoff run signoff/trim_dac.toml) at 32294 um2 against 6633, a strip of about
 573 by 56 um with its switches below.
 
+The CI run of the commit that put the keeper on VREF then gave 1.056 to 1.316 on the 8 samples,
+sample 5 over the limit: the sink branch of the bias generator had gone, which moved the mismatch
+draws of every later device. Attempt 3: fingers of 4u by 16u, sixteen times the area of the first
+finger, which scales every finger's deviation by the square root of 9/16 with the same draws. At
+tt the 8 samples gave 1.056 to 1.227 (sample 5 the highest) and dac_lsb 0.634 to 0.650 mV (signoff
+sim dac at tt), and dac_lsb_drift came to 0.60 %, 0.30 % and 0.52 % at tt, ss_cold and ff_hot with the IZ shares
+of attempt 2 (signoff sim dac_cmp at each corner). Five rows of
+40 fingers still keep every N+ area within 20 um of a tie, and the drawn DAC passed DRC, LVS, LU.b
+and step_linearity (0.041 to 0.050 LSB) at 46953 um2, a strip of about 741 by 63 um.
+
 Self-heating of the npn units
 -----------------------------
 
@@ -679,3 +689,9 @@ With the npn's thermal node taken off the kit's VBIC instance in a scratch copy 
 samples 1, 5 and 6 ran through and sample 2 stopped at 10.0 us, and a powerup at tt whose clock came
 from a digital oscillator stopped at 17.0 us with or without the thermal node, so the thermal node
 is not the cause either.
+
+The CI run of that commit then stopped the comparator bench (dac_cmp) at ff_hot at the bias npn,
+60 ns after CAL rose, in two of its runs (the kicker's node in one). CAL rose in 2 ns at the input
+of the kit buffer that drives it. With a 20 ns or 100 ns edge there, with or without gmin at 1e-11,
+copies of that run went through, their figures within 0.03 uV of each other, so the bench now raises CAL in
+20 ns.
