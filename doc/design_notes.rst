@@ -300,7 +300,13 @@ tt the 8 samples gave 1.056 to 1.227 (sample 5 the highest) and dac_lsb 0.634 to
 sim dac at tt), and dac_lsb_drift came to 0.60 %, 0.30 % and 0.52 % at tt, ss_cold and ff_hot with the IZ shares
 of attempt 2 (signoff sim dac_cmp at each corner). Five rows of
 40 fingers still keep every N+ area within 20 um of a tie, and the drawn DAC passed DRC, LVS, LU.b
-and step_linearity (0.041 to 0.050 LSB) at 46953 um2, a strip of about 741 by 63 um.
+and step_linearity (0.041 to 0.050 LSB) at 46953 um2, a strip of about 741 by 63 um. But the CI run
+of that commit failed the powerup at ss_cold: VREF 1.329 V after calibration, residuals up to
+10.7 mV at -40 C and an excursion of 208 mV while CAL was high, where the fingers of 3u by 12u met
+every row there. The DAC's gates on IZ grew from about 7200 to 12800 um2, which the 0.5 uA of IZ
+charges slowly, so the DAC is likely still settling when the search starts in the cold; this was
+not confirmed by a run. The fingers are back at 3u by 12u, and dac_step_ratio stays open after
+three recorded attempts.
 
 Self-heating of the npn units
 -----------------------------

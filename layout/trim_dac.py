@@ -10,8 +10,8 @@ sys.modules["pya"] = db
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # sizing, as in the schematic: every sink is a whole number of one finger
-FINGER_W = 4.0
-FINGER_L = 16.0
+FINGER_W = 3.0
+FINGER_L = 12.0
 REFERENCE_FINGERS = 72
 BIT_FINGERS = [2, 4, 8, 16, 32, 64]
 HALF_FINGERS = 1

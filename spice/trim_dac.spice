@@ -1,24 +1,24 @@
 .subckt trim_dac D1 D2 IZ T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B H HB VDD VSS
 
-* every sink is built of the same 4u by 16u finger, so the half unit and the bits ratio exactly in weak inversion;
-* sixteen times the area of a 1u by 4u finger, for a quarter of its threshold mismatch (doc/design_notes.rst, DAC steps)
+* every sink is built of the same 3u by 12u finger, so the half unit and the bits ratio exactly in weak inversion;
+* nine times the area of a 1u by 4u finger, for a third of its threshold mismatch (doc/design_notes.rst, DAC steps)
 
 * reference diode for iz
-xmz IZ IZ VSS VSS sg13_hv_nmos w=288u l=16u ng=72 ad=48.96p as=50.32p pd=312.5u ps=321.2u ; 72 fingers, about 7 na each
+xmz IZ IZ VSS VSS sg13_hv_nmos w=216u l=12u ng=72 ad=36.72p as=37.74p pd=240.5u ps=247.2u ; 72 fingers, about 7 na each
 
 * binary sinks, two fingers a unit
-xms0 s0 IZ VSS VSS sg13_hv_nmos w=8u l=16u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-xms1 s1 IZ VSS VSS sg13_hv_nmos w=16u l=16u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
-xms2 s2 IZ VSS VSS sg13_hv_nmos w=32u l=16u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u
-xms3 s3 IZ VSS VSS sg13_hv_nmos w=64u l=16u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u
-xms4 s4 IZ VSS VSS sg13_hv_nmos w=128u l=16u ng=32 ad=21.76p as=23.12p pd=138.9u ps=147.6u
-xms5 s5 IZ VSS VSS sg13_hv_nmos w=256u l=16u ng=64 ad=43.52p as=44.88p pd=277.8u ps=286.4u
+xms0 s0 IZ VSS VSS sg13_hv_nmos w=6u l=12u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
+xms1 s1 IZ VSS VSS sg13_hv_nmos w=12u l=12u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
+xms2 s2 IZ VSS VSS sg13_hv_nmos w=24u l=12u ng=8 ad=4.08p as=5.1p pd=26.72u ps=33.4u
+xms3 s3 IZ VSS VSS sg13_hv_nmos w=48u l=12u ng=16 ad=8.16p as=9.18p pd=53.44u ps=60.12u
+xms4 s4 IZ VSS VSS sg13_hv_nmos w=96u l=12u ng=32 ad=16.32p as=17.34p pd=106.9u ps=113.6u
+xms5 s5 IZ VSS VSS sg13_hv_nmos w=192u l=12u ng=64 ad=32.64p as=33.66p pd=213.8u ps=220.4u
 
 * half unit, on D2 while H is high
-xmsh sh IZ VSS VSS sg13_hv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmsh sh IZ VSS VSS sg13_hv_nmos w=3u l=12u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * fixed half unit on D2 puts the null between codes 31 and 32
-xmsf sf IZ VSS VSS sg13_hv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmsf sf IZ VSS VSS sg13_hv_nmos w=3u l=12u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * steering switches, a one sends the bit to D1
 xmp0 D1 T0 s0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

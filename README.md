@@ -111,8 +111,8 @@ The rows of the project's own configuration, from the design review, are:
 | cmp_matches_loop (static trip against closed loop) | at most 0.1 mV | 0.0023 mV | 0.0005 mV | 0.0029 mV | dac_cmp |
 | quarter_lsb_decisions (six bits at plus and minus a quarter LSB) | 0 wrong | 0 | 0 | 0 | dac_cmp |
 | half_step_rounds | 0.25 to 0.75 LSB | 0.496 LSB | 0.499 LSB | 0.495 LSB | dac_cmp |
-| dac_lsb_drift (mean step, codes 16 to 48) | at most 1 % | 0.60 % | 0.30 % | 0.52 % | dac_cmp (signoff sim at each corner, commit of the 4u by 16u fingers) |
-| dac_step_ratio (8 samples, 27 C) | at most 1.3 | 1.056 to 1.227 (signoff sim dac at tt, commit of the 4u by 16u fingers) | | | dac |
+| dac_lsb_drift (mean step, codes 16 to 48) | at most 1 % | 0.38 % | 0.25 % | 0.35 % | dac_cmp (signoff sim at each corner, commit of the 3u by 12u fingers) |
+| dac_step_ratio (8 samples, 27 C) | at most 1.3 | **1.056 to 1.316** (CI run of the keeper change) | | | dac |
 | loop_gain_1k | at least 55 dB | 58.5 dB | 57.3 dB | 58.6 dB | stb |
 | loop_crossover | at least 0.7 MHz | 0.93 MHz | 0.75 MHz | 1.12 MHz | stb |
 | rel_low_at_2v3 | at most 0.2 V | 0.0 V | 0.0 V | 0.0 V | startup |
@@ -144,14 +144,14 @@ extracted netlist at the three corners. The figures below come from `signoff run
 configuration in CI on a clean clone of commit 2dd5c6b; the .ci/run of commit 3351e2e passed all
 three again with the same drawings. The bgr_core row comes from `signoff run signoff/bgr_core.toml`
 on commit 946405f, outside CI, after Ra and Rb were interleaved (doc/design_notes.rst). The trim_dac row
-comes from `signoff run signoff/trim_dac.toml` outside CI on the drawing of 4u by 16u fingers, in
+comes from `signoff run signoff/trim_dac.toml` outside CI on the drawing of 3u by 12u fingers, in
 the commit that took them (doc/design_notes.rst, uneven DAC steps).
 
 | Block | Area | Row | Limit | tt | ss_cold | ff_hot | Picture |
 |---|---|---|---|---|---|---|---|
 | bgr_core (24 and 192 npn units in common centroid with a ring of 64 dummies; R1 to R3 interleaved in one row of rppd segments, Ra and Rb in one bank, both with end dummies) | 26377 um2 | vref_balance (VREF at which X equals Y) | 1.188 to 1.21 V | 1.2002 V | 1.2030 V | 1.1948 V | doc/bgr_core.png |
 | ota_pair (ABBA rows with end dummies) | 1977 um2 | input_capacitance | at most 650 fF | 570 fF | 566 fF | 590 fF | doc/ota_pair.png |
-| trim_dac (4u by 16u unit fingers in point-symmetric pairs, 5 rows of 40, dummy ring) | 46953 um2 | step_linearity (DNL) | at most 0.25 LSB | 0.045 LSB | 0.041 LSB | 0.050 LSB | doc/trim_dac.png |
+| trim_dac (3u by 12u unit fingers in point-symmetric pairs, 5 rows of 40, dummy ring) | 32294 um2 | step_linearity (DNL) | at most 0.25 LSB | 0.046 LSB | 0.039 LSB | 0.055 LSB | doc/trim_dac.png |
 
 The reference loop's rejection and stability are judged with the three blocks extracted in
 signoff/bgr_loop.toml, which runs the psrr and stb benches at the three corners. The bias generator,
