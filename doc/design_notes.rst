@@ -646,6 +646,12 @@ into their convex parts, each summed with the circle and the results merged. On 
 radius of 2 um the two ways gave the same region (an XOR of zero area), the unit tests of the
 check pass, and the check of the three drawn blocks takes 2.8 s.
 
+The .ci/run of commit a010f29 on a clean clone took 52.4 minutes, 2925 s of them the spec
+checks of signoff/bgr.toml, with the startup_ramps bench added (about 90 s a corner). Two other ngspice runs shared the
+machine for its first nine minutes. The two runs of that day before it, alone on the machine, took
+44.2 and 44.4 minutes. Its verdicts: bgr and bgr_loop open (every failure on the pending list),
+bgr_core, ota_pair and trim_dac passed.
+
 Stops at the bias npn
 ---------------------
 

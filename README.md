@@ -195,9 +195,9 @@ make test
 ```
 
 `.ci/run` installs what is missing, builds everything from source and runs `make test`. It
-fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On a clean clone of commit 9317c9a on eight cores,
-with nothing else running, the whole of it took 47.6 minutes, 37 of them the spec checks of
-signoff/bgr.toml, against the 45 minutes that it is held to (doc/design_notes.rst, run time).
+fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On a clean clone of commit a010f29 on eight cores
+the whole of it took 52.4 minutes, with two other runs on the machine for its first nine minutes, 49 of them (2925 s) the spec checks of signoff/bgr.toml, against
+the 45 minutes that it is held to (doc/design_notes.rst, run time).
 
 The two slow power-ups of the sign-off run can also be run alone: `make powerup-slow` (both rails
 on 1 ms ramps at ss, -40 C, AVDD 3.6 V and DVDD 1.08 V) and `make powerup-avdd-late` (DVDD and the
