@@ -3,7 +3,7 @@ start-up block on avdd ramps of 20 us to 300 us, rel low below 2.3 v and rising 
 .include $ROOT/benches/startup_setup.spice
 
 .control
-save v(vdd) v(dvdd) v(rel) v(y)
+save v(vdd) v(dvdd) v(y)
 alterparam thold=1
 alterparam tdown=2
 let rel_low_v = 0

@@ -65,5 +65,4 @@ xmikc ikc vbedrain VDD VDD sg13_hv_pmos w=18.33u l=4u ng=4 ad=2.8p as=3.7p pd=20
 xmikk IK vcp ikc VDD sg13_hv_pmos w=20u l=1u ng=4 ad=3p as=4p pd=22u ps=28u ; cascode holds ikc whatever VREF does
 c_wire_ik ikc VSS 5f
 
-
 .ends bias
