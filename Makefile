@@ -12,7 +12,7 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/bgr_core.py layout/ota_pai
 LAYOUTS := $(patsubst %,build/gds/%.gds,$(LAYOUT_CELLS))
 PICTURES := $(patsubst %,doc/%.png,$(LAYOUT_CELLS))
 
-.PHONY: all logic synth layout extracted pictures netlists check-netlists unit own-rules powerup tc powerup-slow powerup-avdd-late crossings late-supplies mismatch64 test clean
+.PHONY: all logic logic-bench synth layout extracted pictures netlists check-netlists flow unit own-rules powerup tc powerup-slow powerup-avdd-late crossings late-supplies mismatch64 plots test clean
 
 all: logic synth check-netlists layout
 
@@ -27,6 +27,11 @@ synth: $(LOGIC_NETLIST)
 $(LOGIC_NETLIST): rtl/bgr_cal.sv
 	mkdir -p $(dir $@)
 	yosys -q -p "read_slang $<; synth -top bgr_cal; write_verilog -noattr $@"
+
+# logic bench and reset test, logs in build/logic
+logic-bench:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
 
 layout: $(LAYOUTS)
 
@@ -59,6 +64,10 @@ check-netlists:
 
 netlists:
 	$(PYTHON) spice/gen_bgr_core.py > spice/bgr_core.spice
+
+# the stock OpenROAD flow of the logic, then STA at the slow and fast corners
+flow:
+	bash flow/run_flow.sh build/flow
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -97,6 +106,10 @@ late-supplies: logic
 
 mismatch64: logic
 	$(SIGNOFF) sim signoff/bgr.toml powerup --corner tt --samples 64 --at temp=27 --out build/longruns/mismatch64
+
+# the datasheet's plots: doc/plots.py makes its short runs in build/plots and reads make mismatch64
+plots: logic
+	$(PYTHON) doc/plots.py
 
 test: all unit own-rules
 	@status=0; \

@@ -68,15 +68,8 @@ def run(name, text):
     return log
 
 
-def main():
-    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    cells = stdcells(workdir)
-
-    # code from a powerup at 27 C
-    powerup = run("powerup27", deck("benches/powerup.sp", cells, temp=27))
-    code = measure.code_from_log(powerup)
-
-    # sweeps up and down from 20 C with that code held
+def held_sweep(workdir, cells, code):
+    """VREF over -40 to 125 C with the trim code held, swept up and down from 20 C."""
     up = workdir / "sweep_up.txt"
     down = workdir / "sweep_down.txt"
     text = deck("benches/tc_sweep.sp", cells).replace("vcode code 0 32", f"vcode code 0 {code}")
@@ -88,7 +81,18 @@ def main():
         # point of a sample where the default stepping failed (doc/design_notes.rst).
         print(f"tc: {first}; the sweep is run again with {OPTRAN}", file=sys.stderr)
         run("sweep_optran", text.replace("\n.control\n", "\n.control\n" + OPTRAN + "\n", 1))
-    temps, volts = measure.merge_sweeps(measure.read_sweep(up.read_text()), measure.read_sweep(down.read_text()))
+    return measure.merge_sweeps(measure.read_sweep(up.read_text()), measure.read_sweep(down.read_text()))
+
+
+def main():
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    cells = stdcells(workdir)
+
+    # code from a powerup at 27 C
+    powerup = run("powerup27", deck("benches/powerup.sp", cells, temp=27))
+    code = measure.code_from_log(powerup)
+
+    temps, volts = held_sweep(workdir, cells, code)
 
     print(f"code = {code}")
     print(f"tc_ppm = {measure.box_tc_ppm(temps, volts):.4f}")
