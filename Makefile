@@ -107,6 +107,11 @@ late-supplies: logic
 mismatch64: logic
 	$(SIGNOFF) sim signoff/bgr.toml powerup --corner tt --samples 64 --at temp=27 --out build/longruns/mismatch64
 
+# every code and offsets 10 uV apart over the DAC's range, through the model with the parameters of its bench at tt
+model-records:
+	$(SIGNOFF) sim signoff/bgr.toml model --corner tt --out build/longruns/model
+	$(PYTHON) benches/model_records.py build/longruns/model/spec/model/tt 3.3 18e-3 10e-6
+
 # the datasheet's plots: doc/plots.py makes its short runs in build/plots and reads make mismatch64
 plots: logic
 	$(PYTHON) doc/plots.py

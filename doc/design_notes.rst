@@ -707,3 +707,34 @@ The CI run of that commit then stopped the comparator bench (dac_cmp) at ff_hot 
 of the kit buffer that drives it. With a 20 ns or 100 ns edge there, with or without gmin at 1e-11,
 copies of that run went through, their figures within 0.03 uV of each other, so the bench now raises CAL in
 20 ns.
+
+Operating points of the model's block runs
+------------------------------------------
+
+The model bench (benches/model.py) takes the op-amp's X - Y at every code from dc sweeps of the
+op-amp with its bias and DAC, VREF forced at the core's balance and a servo that moves INN until
+the output sits at VREF. Four failures were met on the way (signoff sim model at the three corners
+and on the DAC fault, before the commit that added the model):
+
+- With CAL raised before a fresh operating point, the op-amp at -40 C and tt settled with X - Y at
+  19.35 mV at code 32, where a run that first solved the loop at CAL low and then raised CAL gave
+  0.003 mV. A fresh point with CAL high can find another state of the bias. One dc sweep now walks
+  the code through every value with CAL low, turns CAL on at code 0 over ten steps and walks the
+  code up again, so that every point starts from a solved neighbour.
+- Sweeps that followed another temperature in the same ngspice run stopped with 'Timestep too
+  small' at the bias npn (xq3, at 65 C, CAL high, code 22), where a fresh run at 65 C went through
+  in 2 s. Each temperature now has a run of its own. With reltol at 1e-5 the fresh run at 50 C
+  stopped at the same npn, so the deck keeps 1e-4; X - Y is read on the servo's output node,
+  near 0 V, so the relative tolerance costs it nothing.
+- The first operating point at -40 C stopped at the bias npn at ss_cold and on the DAC fault at tt.
+  rshunt at 1e12 carried the fault case, and gmin at 1e-11 with it the case at ss_cold. Optran
+  and higher iteration limits did not.
+- With a servo gain of 1e4, seven of the twelve sweeps at ff_hot jumped at code 34 to a state with
+  INN 321 V from INP, which the bench refused (the servo must keep X - Y within 20 mV). A servo
+  bounded by tanh lost the first operating point everywhere. A gain of 100 leaves the output within
+  0.2 mV of VREF, which moves X - Y by well under a microvolt, and carried all six failing cases.
+
+With these changes the bench runs at the three corners in 1.5 to 2 minutes each (about 40 s for the
+core over temperature, 25 s for the twelve op-amp runs, a few seconds for the model in Icarus, and
+the held-code sweep of the transistors). The flow of the logic takes 80 to 90 s on three cores, and
+the logic bench with its reset test about 6 s.

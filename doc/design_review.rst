@@ -29,8 +29,8 @@ in ``signoff/pending`` where they are not met.
      - One npn instance per side puts 28 mV (one sigma) of VBE mismatch on VREF.
      - fatal
      - Q1 is 24 instances and Q2 is 192, each its own npn13G2 with Nx = 1.
-     - rows vref_initial and vref_tc (8 samples at every corner). The 64-sample core run is
-       not built yet.
+     - rows vref_initial and vref_tc (8 samples at every corner), and ``make mismatch64``
+       (64 powerups at tt, Long runs).
    * - 3
      - With the output switch open the 10 pF discharges into the core, VREF falls, and a REL
        taken from VREF resets the logic.
@@ -45,7 +45,8 @@ in ``signoff/pending`` where they are not met.
      - serious
      - The half-step unit of trim_dac is on while CAL is high, so the search rounds to the
        nearest code.
-     - row offset_residual. The model row residual_offset_model is not built yet.
+     - rows offset_residual and residual_offset_model (the search through the model over offsets
+       of both signs, 0.05 mV apart, at every corner).
    * - 5
      - With the output switch open the second stage carries the core's current too, so the
        comparator trips at another level than the closed loop.
@@ -70,13 +71,15 @@ in ``signoff/pending`` where they are not met.
        and its rise passes a two-stage synchronizer. Every up-shifter gives its reset value
        while DVDD is absent (TRIM5 through an inverter and a swapped shifter).
      - benches lvl and startup_block, and the powerups with DVDD or the clock 20 us late
-       (Long runs, section Late supplies). The reset test in Icarus is not built yet.
+       (Long runs, section Late supplies), and row logic_reset (REL low at every clock and phase
+       of a power-up, no unknown output after it, on the RTL and on the synthesised netlist).
    * - 8
      - Two clocks a bit with registered outputs leave no time for the latch.
      - serious
      - STB comes from a falling-edge register in the middle of the integrate clock, and CMP is
        read at the next rising edge, which applies the next trial code under EQ.
-     - row ready_time. The logic bench is not built yet.
+     - rows ready_time and logic_bench (the logic around the model checks STB only in comparator
+       mode with EQ low, six strobes a search and the code of every case).
    * - 9
      - The level shifters are never run at ss, -40 C, AVDD 3.6 V with DVDD 1.08 V.
      - serious
@@ -162,7 +165,8 @@ in ``signoff/pending`` where they are not met.
      - The npn units run without self-heating, whose thermal node gave NaN in the failing dc
        solutions at -40 C, and the sweep starts at 20 C and runs up and down with a 1 Tohm shunt
        on every node. One of the 24 sweeps still finds no operating point.
-     - row vref_tc (listed in signoff/pending)
+     - row vref_tc, met on every sample at every corner; a sweep that finds no operating point
+       is run a second time with optran (doc/design_notes.rst)
    * - S7
      - One powerup takes 90 s and the full sign-off run 73 minutes, against an aim of 30.
      - serious

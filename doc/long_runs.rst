@@ -139,3 +139,36 @@ schematics, eight at a time in about 15 minutes. All 65 ran to the end.
 Every residual is under the 0.8 mV of offset_residual. The target exited non-zero because the
 powerup's rows were judged as well, and vref_cal_excursion (54.1 mV at tt, nominal run) misses
 its 50 mV (signoff/pending).
+
+Model records
+-------------
+
+``make model-records`` ran on the tree of commit 8e14070 with the model bench changes of the commit
+that added the target: the model bench at tt made the parameters from the schematics (model_match
+0.031 mV, residual_offset_model 0.297 mV), and the model then ran every code and 3601 offsets from
+-18 to 18 mV, 10 uV apart, at -40, 27 and 125 C, each through a whole search of bgr_cal. It took 2
+minutes, 6 s of them in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Largest residual
+     - At offset
+     - Codes used
+   * - -40 C
+     - 0.312 mV
+     - -17.47 mV (code 2)
+     - 2 to 61
+   * - 27 C
+     - 0.304 mV
+     - 17.93 mV (code 62)
+     - 1 to 62
+   * - 125 C
+     - 0.302 mV
+     - 17.87 mV (code 62)
+     - 1 to 62
+
+Every residual over the DAC's range is within 0.32 mV, about half an LSB, so the search rounds at
+every code. With no offset, VREF at 27 C runs from 0.955 to 1.446 V over the 64 codes, 7.69 to
+7.98 mV a code, since the core multiplies each step of X - Y by about 13.

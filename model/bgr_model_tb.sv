@@ -45,6 +45,13 @@ module bgr_model_tb;
   initial begin
     if (!$value$plusargs("avdd=%f", avdd)) $fatal(1, "bgr_model_tb: no +avdd");
     void'($value$plusargs("span=%f", offset_span));
+    void'($value$plusargs("step=%f", offset_step));
+
+    // closed-loop VREF and X - Y at every code, for the records
+    if ($test$plusargs("codes"))
+      for (int code = 0; code < 64; code++)
+        $display("code %0d %.7f %.6e", code, dut.analog.vref_closed(code, 27.0, avdd),
+                 dut.analog.loop_error(code, 27.0));
 
     // code of a power-up at 27 c, held through the sweep
     temp = 27.0;

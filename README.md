@@ -81,6 +81,17 @@ limit and is listed in `signoff/pending`, together with every part not built yet
 | psrr_1k | at least 45 dB | 71.1 dB | 69.8 dB | 72.1 dB | psrr |
 | phase_margin (10 pF) | at least 50 deg | 65.4 deg | 67.1 deg | 62.5 deg | stb |
 | startup_slow_ramp (1 ms ramp) | 1.164 to 1.236 V | 1.2039 V | 1.2068 V | 1.1983 V | startup |
+| model_match (model against transistors, -40 to 125 C, code held) | at most 3 mV | 0.031 mV | 0.033 mV | 0.030 mV | model |
+| residual_offset_model (search through the model, -40, 27, 125 C) | at most 0.8 mV | 0.297 mV | 0.306 mV | 0.296 mV | model |
+| logic_bench (failures of the self-checking logic bench) | 0 | 0 | | | logic |
+| logic_reset (outputs left unknown after REL falls) | 0 | 0 | | | logic |
+| flow_violations (routed logic) | 0 | 0 | | | flow |
+| flow_setup_slack (slow corner, 5 % derate) | at least 0 ns | 29.09 ns | | | flow |
+| flow_hold_slack (fast corner, 5 % derate) | at least 0 ns | 0.125 ns | | | flow |
+
+The last seven rows are new since that run. Their figures come from `signoff sim signoff/bgr.toml
+model`, `logic` and `flow` on the working tree of commit 8e14070 (the model rows compare the model
+with the schematics).
 
 The sweep of ss_cold sample 4 found its operating point only on the second try, with optran
 (doc/design_notes.rst). The DAC count adds a bench offset that follows the code, as the op-amp's
@@ -135,6 +146,53 @@ In that run cmp_matches_loop was refused as read, not as measured: its 0.0029 mV
 The offset before calibration had a sigma of 2.36 mV over the 16 samples at tt and 27 C, and the
 calibrated codes ran from 24 to 37.
 
+## Behavioural model
+
+model/bgr_model.sv is a real-number SystemVerilog model of the macro around the real bgr_cal. With
+the loop closed the op-amp holds the core at X - Y = e, the sum of its own offset VOS and the DAC's
+offset at the code, and the core turns that into
+
+VREF = Vbal(T) + G(T) e(code, T) + S (AVDD - AVDD0)
+
+(Bandgap References, sections Bandgap Reference and Op Amp Offset and Output Impedance). While CAL
+is high VREF holds its value, as the keeper holds it, and the latch fires on STB with CMP high when
+the comparator-mode e, with the half step on, is negative. The model gives READY from REL and the
+clock through bgr_cal. It does not model the settling of VREF, the supply monitors or the start-up,
+so REL is one of its inputs.
+
+Its parameters are never typed in. The model bench (benches/model.py) makes them at its corner from
+block runs, on twelve temperatures from -40 to 125 C:
+
+| Parameter | Block run |
+|---|---|
+| Vbal(T), VREF at which X equals Y, and G(T), dVREF/d(X - Y) from X - Y at plus and minus 1 mV | the core with VREF forced and x and y loaded by the switches (benches/model_core.sp) |
+| e(code, T) with the half step off and on, at all 64 codes | the op-amp with its bias and DAC, VREF forced at Vbal, a servo moving INN until OUT sits at VREF (benches/model_opamp.sp) |
+| S, the line term | the same op-amp run with AVDD 0.1 V above and below the corner's |
+
+The bench then powers the model up at 27 C in Icarus, holds the code over the twelve temperatures,
+and simulates the transistors over the same sweep at that code (benches/tc_sweep.sp), which gives
+model_match. It also runs the search through the model over offsets from -12 to 12 mV, about five
+sigma of the offset before calibration, 0.05 mV apart, at -40, 27 and 125 C, which gives
+residual_offset_model. `make model-records` runs every code and offsets 10 uV apart over the DAC's
+range on the parameters of the bench at tt (doc/long_runs.rst).
+
+## Calibration logic
+
+rtl/bgr_cal.sv has a self-checking testbench (tests/logic/bgr_cal_tb.sv) around the model with the
+parameters of the model bench at tt (tests/cases/model_params_tt.txt). It covers offsets of both
+signs and beyond both ends of the DAC's range, REL falling in the middle of a search, and a clock
+that starts late, and checks the code of every case, the residual, the strobes (only in comparator
+mode with EQ low, six a search) and READY, which rises on the 32nd clock after REL. A reset test
+(tests/logic/bgr_cal_reset_tb.sv) takes REL low at every quarter clock of a power-up and counts
+unknown outputs at every edge after it, on the RTL and on the netlist from Yosys. `make logic-bench`
+runs both.
+
+flow/run_flow.sh takes bgr_cal through the kit's stock OpenROAD flow on sg13g2_stdcell, timed at a
+100 ns period (the clock is 1 MHz), then times the routed design at the slow corner (1.08 V, 125 C)
+for setup and at the fast corner (1.32 V, -40 C) for hold with a 5 % derate, one corner at a time.
+The routed logic has 171 cells (25 flip-flops) in 2513 um2 of cell area on a 150 by 150 um die,
+with no routing violation (`make flow`, build/flow).
+
 ## Drawn blocks
 
 The three blocks that set the reference's matching are drawn by short klayout.db scripts in
@@ -168,7 +226,9 @@ Every configuration passes DRC with no error and LVS with a match. checks/own_ru
 LU.b and the wide-metal spacing rules on each drawn block as well (`make own-rules`, part of
 `make test`). Two layout slips of bgr_core (a short Ra chain, caught by LVS, and a dummy column
 wired into Q2, caught by vref_balance) and a Miller capacitor typed a tenth of its length (caught by
-phase_margin in signoff/bgr.toml) are planted as faults.
+phase_margin in signoff/bgr.toml) are planted as faults, and so are the DAC's bit 3 sink typed
+at the size of bit 2 (caught by residual_offset_model) and the trial bit kept on CMP rather than its
+inverse (caught by logic_bench).
 
 ## Running
 
@@ -204,7 +264,8 @@ on 1 ms ramps at ss, -40 C, AVDD 3.6 V and DVDD 1.08 V) and `make powerup-avdd-l
 clock present, AVDD on a 1 ms ramp, at tt). Runs too long for CI have targets of their own, whose
 results are recorded in doc/long_runs.rst: `make crossings` (each block's bench at the crossings of
 the ranges), `make late-supplies` (DVDD or the clock 20 us late) and `make mismatch64` (64 powerups
-at tt and 27 C). `make pictures` draws the layout pictures in doc/. `make extracted` writes a reduction of each drawn
+at tt and 27 C). `make flow` runs the OpenROAD flow of the logic, `make logic-bench` its testbench
+and reset test, and `make model-records` the model over every code and offset. `make pictures` draws the layout pictures in doc/. `make extracted` writes a reduction of each drawn
 block's extraction for the whole-circuit benches (layout/reduce.py), which signoff/bgr.toml does not
 use yet (signoff/pending, layout).
 
