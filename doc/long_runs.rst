@@ -143,8 +143,7 @@ its 50 mV (signoff/pending).
 Model records
 -------------
 
-``make model-records`` ran on the tree of commit 8e14070 with the model bench changes of the commit
-that added the target: the model bench at tt made the parameters from the schematics (model_match
+``make model-records`` ran on the tree of commit 5f08d92, which added the target: the model bench at tt made the parameters from the schematics (model_match
 0.031 mV, residual_offset_model 0.297 mV), and the model then ran every code and 3601 offsets from
 -18 to 18 mV, 10 uV apart, at -40, 27 and 125 C, each through a whole search of bgr_cal. It took 2
 minutes, 6 s of them in Icarus.
