@@ -12,7 +12,7 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/bgr_core.py layout/ota_pai
 LAYOUTS := $(patsubst %,build/gds/%.gds,$(LAYOUT_CELLS))
 PICTURES := $(patsubst %,doc/%.png,$(LAYOUT_CELLS))
 
-.PHONY: all logic logic-bench synth layout extracted pictures netlists check-netlists flow unit own-rules powerup tc powerup-slow powerup-avdd-late crossings late-supplies mismatch64 plots test clean
+.PHONY: all logic logic-bench synth layout extracted pictures netlists check-netlists flow unit own-rules powerup tc powerup-slow powerup-avdd-late crossings late-supplies mismatch64 model-records plots test clean
 
 all: logic synth check-netlists layout
 

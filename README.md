@@ -271,6 +271,8 @@ use yet (signoff/pending, layout).
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with pins, operating conditions, electrical characteristics,
+  typical curves (drawn by doc/plots.py, `make plots`) and the power-up sequence.
 - doc/design_review.rst: the reviews of the plan and of later changes, with the fix and the
   covering row of each finding.
 - doc/design_notes.rst: the failures met in design, with cause and fix, and the run times.
