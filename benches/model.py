@@ -34,6 +34,7 @@ def opamp_tables(workdir, cells, core):
     """X - Y of the closed loop at every code and grid temperature, with the half step off and on,
     and its change with the supply at 27 C."""
     vdd = float(os.environ["SIGNOFF_VDD"])
+
     def simulate(name, temp, vbal, xbal, runs):
         # one ngspice run a temperature: a sweep that followed another temperature's stopped at the
         # bias npn where a fresh one ran through
@@ -96,7 +97,7 @@ def main():
     temps, volts = tc.held_sweep(workdir, cells, code)
     error = measure.largest_difference(model_sweep, list(zip(temps, volts)))
     residual = max(abs(row[3]) for row in searches)
-    loop27 = [measure.interpolate(TEMPS, [table[code] for table in tables["loop"]], 27) for code in (0, 63)]
+    loop27 = [measure.interpolate(TEMPS, [table[end] for table in tables["loop"]], 27) for end in (0, CODES - 1)]
 
     print(f"code = {code}")
     print(f"ready_after_rel_us = {ready_us:.3f}")

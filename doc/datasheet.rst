@@ -692,7 +692,7 @@ schematics, on twelve temperatures from -40 to 125 C: the core with VREF forced 
 the op-amp with its bias and DAC gives e at every code with the half step off and on, and the same
 op-amp at AVDD 0.1 V either side of the corner's gives S. The bench then compares the model with the
 transistors over the held-code sweep of the tc bench, and runs the search through the model over
-offsets of -12 to 12 mV, 0.05 mV apart, at -40, 27 and 125 C (signoff sim model at the three corners
+offsets of -15 to 15 mV, 0.05 mV apart, at -40, 27 and 125 C (signoff sim model at the three corners
 on commit 8e14070).
 
 .. list-table::

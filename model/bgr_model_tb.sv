@@ -11,7 +11,7 @@ module bgr_model_tb;
   real temp = 27.0;
   real vos = 0.0;
   real vref;
-  real offset_span = 12e-3;
+  real offset_span = 15e-3;
   real offset_step = 0.05e-3;
   real ready_ns;
   real sweep_temps[] = '{-40.0, -25.0, -10.0, 5.0, 20.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0};

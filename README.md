@@ -171,9 +171,10 @@ block runs, on twelve temperatures from -40 to 125 C:
 
 The bench then powers the model up at 27 C in Icarus, holds the code over the twelve temperatures,
 and simulates the transistors over the same sweep at that code (benches/tc_sweep.sp), which gives
-model_match. It also runs the search through the model over offsets from -12 to 12 mV, about five
-sigma of the offset before calibration, 0.05 mV apart, at -40, 27 and 125 C, which gives
-residual_offset_model. `make model-records` runs every code and offsets 10 uV apart over the DAC's
+model_match. It also runs the search through the model over offsets from -15 to 15 mV, 0.05 mV
+apart, at -40, 27 and 125 C, which gives residual_offset_model. That span is five times the sigma
+of the offset before calibration on the 64 samples of `make mismatch64` (2.94 mV, in the run of the
+datasheet). `make model-records` runs every code and offsets 10 uV apart over the DAC's
 range on the parameters of the bench at tt (doc/long_runs.rst).
 
 ## Calibration logic
