@@ -457,7 +457,8 @@ therefore belong to the earlier circuit. The drawings judged in run C are those 
 In the .ci/run of commit a010f29, whose circuit is that of commit 9adffcc, every row of the sign-off
 configuration was met except those on the pending list (section Open items), but its figures were
 not recorded. The circuit and the decks of the benches of runs E to K are unchanged up to commit
-bd99a2d.
+72c6bb6, whose .ci/run on a clean clone gave the same figures for the rows that it shares with runs
+E to I (README, Results).
 
 .. list-table::
    :header-rows: 1
@@ -619,7 +620,8 @@ Calibration logic
 bgr_cal was placed and routed in the kit's stock OpenROAD flow on sg13g2_stdcell, timed at a 100 ns
 clock period, a tenth of the period in use. The routed design was then timed for setup at the slow
 corner (1.08 V, 125 C) and for hold at the fast corner (1.32 V, -40 C), each with a 5 % derate (bash
-flow/run_flow.sh on the working tree of the model and flow change, commit 8e14070).
+flow/run_flow.sh as the flow bench of the .ci/run of commit 72c6bb6 on a clean clone, with the same
+figures as the first runs of the script).
 
 .. list-table::
    :header-rows: 1
@@ -692,8 +694,8 @@ schematics, on twelve temperatures from -40 to 125 C: the core with VREF forced 
 the op-amp with its bias and DAC gives e at every code with the half step off and on, and the same
 op-amp at AVDD 0.1 V either side of the corner's gives S. The bench then compares the model with the
 transistors over the held-code sweep of the tc bench, and runs the search through the model over
-offsets of -15 to 15 mV, 0.05 mV apart, at -40, 27 and 125 C (signoff sim model at the three corners
-on commit 8e14070).
+offsets of -15 to 15 mV, 0.05 mV apart, at -40, 27 and 125 C (the .ci/run of commit 72c6bb6 on a
+clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -724,9 +726,9 @@ on commit 8e14070).
      - 0.030 mV
      - at most 3 mV
    * - Largest residual of the search through the model (residual_offset_model)
-     - 0.297 mV
-     - 0.306 mV
-     - 0.296 mV
+     - 0.303 mV
+     - 0.307 mV
+     - 0.303 mV
      - at most 0.8 mV
 
 Over the DAC's whole range, with offsets 10 uV apart from -18 to 18 mV, the residual through the

@@ -652,6 +652,20 @@ machine for its first nine minutes. The two runs of that day before it, alone on
 44.2 and 44.4 minutes. Its verdicts: bgr and bgr_loop open (every failure on the pending list),
 bgr_core, ota_pair and trim_dac passed.
 
+The .ci/run of commit 72c6bb6 on a clean clone, with nothing else on the machine, took 78.0
+minutes (4679 s), 72 of them (4339 s) the spec checks of signoff/bgr.toml, with the model bench at
+three corners, the logic bench, the flow and two more faults added (about 12 minutes of one core in
+all, and 113 s for the three faults). It ended with bgr and bgr_loop open, every failure on the
+pending list, and bgr_core, ota_pair and trim_dac passing. That is over the 75 minutes that CI is
+held to, and under the 120 that it allows. Every run was slower than in the runs recorded above: a
+powerup at tt took 151 s with eight side by side, against 98 s in the CI run of 9317c9a, and the
+slow powerup at ss_cold more than 13 minutes, against 387 to 414 s. An earlier .ci/run of commit
+bd99a2d, with two to three ngspice runs of the datasheet beside it for its first hour, took 85.8
+minutes with the same verdicts. The DAC count's mismatch samples and the comparator bench, which
+are named late among the project's own rows, started about 60 minutes in and set the end of the
+spec checks. The cost stays to be cut in the benches themselves (xtrtol and KLU wait on the stop
+at the bias npn, below).
+
 Stops at the bias npn
 ---------------------
 

@@ -59,7 +59,7 @@ through ngspice's d_cosim on Icarus Verilog.
 ## Results
 
 The figures come from the full sign-off run of `signoff run signoff/bgr.toml` in .ci/run on a
-clean clone of commit 3351e2e, on the schematics. The drawn blocks lose their estimated wire loads there,
+clean clone of commit 72c6bb6, on the schematics. The drawn blocks lose their estimated wire loads there,
 since their schematics are the LVS references (see Drawn blocks). The corners are tt (AVDD 3.3 V,
 DVDD 1.2 V, 27 C), ss_cold (2.7 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 125 C). Where a row
 has mismatch samples or temperatures, the range over them is given. A figure in bold misses its
@@ -67,84 +67,67 @@ limit and is listed in `signoff/pending`, together with every part not built yet
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical, function_corners (VREF after calibration) | 1.164 to 1.236 V | 1.2039 V | 1.2068 V | 1.1983 V | powerup |
-| vref_initial (8 samples, 27 C) | 1.164 to 1.236 V | 1.1902 to 1.2121 V | 1.1969 to 1.2180 V | 1.1859 to 1.2087 V | powerup |
-| offset_residual (8 samples, -40, 27, 125 C) | at most 0.8 mV | 0.016 to 0.329 mV | 0.002 to 0.322 mV | 0.016 to 0.336 mV | powerup |
-| offset_sigma (stretch, 16 samples, 27 C) | | 2.36 mV | | | powerup |
-| ready_time | at most 50 us | 41.5 us | 43.5 us | 40.5 us | powerup |
+| function_typical, function_corners (VREF after calibration) | 1.164 to 1.236 V | 1.2042 V | 1.2072 V | 1.1986 V | powerup |
+| vref_initial (8 samples, 27 C) | 1.164 to 1.236 V | 1.1930 to 1.2127 V | 1.1996 to 1.2191 V | 1.1887 to 1.2086 V | powerup |
+| offset_residual (8 samples, -40, 27, 125 C) | at most 0.8 mV | 0.010 to 0.414 mV | 0.002 to 0.347 mV | 0.011 to 0.353 mV | powerup |
+| offset_sigma (stretch, 16 samples, 27 C) | | 2.87 mV | | | powerup |
+| ready_time | at most 50 us | 41.5 us | 44.5 us | 40.5 us | powerup |
 | ready_settled | at most 2 mV | 0.0 mV | 0.0 mV | 0.0 mV | powerup |
-| supply_current | at most 60 uA | 39.2 uA | | | powerup |
-| vref_tc (8 samples) | at most 100 ppm/C | 1.8 to 34.6 ppm/C | 13.1 to 52.3 ppm/C | 9.5 to 25.6 ppm/C | tc |
-| vref_tc_typical (stretch) | at most 40 ppm/C | 9.84 ppm/C | | | tc |
-| dac_lsb (-40, 27, 125 C) | at most 1.0 mV | 0.62 to 0.65 mV | 0.64 to 0.66 mV | 0.59 to 0.62 mV | dac |
-| dac_range (stretch, smaller side) | four sigma of the offset | 18.3 mV (7.7 sigma) | | | dac |
-| psrr_1k | at least 45 dB | 71.1 dB | 69.8 dB | 72.1 dB | psrr |
-| phase_margin (10 pF) | at least 50 deg | 65.4 deg | 67.1 deg | 62.5 deg | stb |
-| startup_slow_ramp (1 ms ramp) | 1.164 to 1.236 V | 1.2039 V | 1.2068 V | 1.1983 V | startup |
+| supply_current (3.3 V, 27 C) | at most 60 uA | 38.9 uA | | | powerup |
+| vref_tc (8 samples) | at most 100 ppm/C | 4.2 to 55.1 ppm/C | 6.9 to 76.3 ppm/C | 7.4 to 45.7 ppm/C | tc |
+| vref_tc_typical (stretch) | at most 40 ppm/C | 11.9 ppm/C | | | tc |
+| dac_lsb (-40, 27, 125 C) | at most 1.0 mV | 0.633 to 0.648 mV | 0.648 to 0.657 mV | 0.602 to 0.623 mV | dac |
+| dac_range (stretch, smaller side) | four sigma of the offset | 18.6 mV (6.5 sigma) | | | dac |
+| psrr_1k | at least 45 dB | 71.0 dB | 69.7 dB | 72.0 dB | psrr |
+| phase_margin (10 pF) | at least 50 deg | 65.7 deg | 68.2 deg | 62.1 deg | stb |
+| startup_slow_ramp (1 ms ramp) | 1.164 to 1.236 V | 1.2040 V | 1.2069 V | 1.1985 V | startup |
 | model_match (model against transistors, -40 to 125 C, code held) | at most 3 mV | 0.031 mV | 0.033 mV | 0.030 mV | model |
-| residual_offset_model (search through the model, -40, 27, 125 C) | at most 0.8 mV | 0.297 mV | 0.306 mV | 0.296 mV | model |
+| residual_offset_model (search through the model, -40, 27, 125 C) | at most 0.8 mV | 0.303 mV | 0.307 mV | 0.303 mV | model |
 | logic_bench (failures of the self-checking logic bench) | 0 | 0 | | | logic |
 | logic_reset (outputs left unknown after REL falls) | 0 | 0 | | | logic |
 | flow_violations (routed logic) | 0 | 0 | | | flow |
 | flow_setup_slack (slow corner, 5 % derate) | at least 0 ns | 29.09 ns | | | flow |
 | flow_hold_slack (fast corner, 5 % derate) | at least 0 ns | 0.125 ns | | | flow |
 
-The last seven rows are new since that run. Their figures come from `signoff sim signoff/bgr.toml
-model`, `logic` and `flow` on the working tree of commit 8e14070 (the model rows compare the model
-with the schematics).
-
-The sweep of ss_cold sample 4 found its operating point only on the second try, with optran
-(doc/design_notes.rst). The DAC count adds a bench offset that follows the code, as the op-amp's
-own offset does in use; without it the core has no operating point at code 0 at -40 C (doc/design_notes.rst,
-Loop at code 0 in the cold). psrr_1k and phase_margin are judged on the schematics here; the
-configuration signoff/bgr_loop.toml judges the same figures with the drawn blocks extracted (see
-Drawn blocks).
-
-The .ci/run of commit 9317c9a on a clean clone, after the start-up block's matched copy of IBS, the
-bias loop's capacitor, the interleaved divider and gmin of 1e-11 in the powerups, gave these figures
-over all corners, temperatures and samples (the mismatch draws moved, since devices were added): VREF
-after calibration 1.1986 to 1.2071 V (1.2041 V at tt), vref_initial 1.1937 to 1.2277 V,
-offset_residual 0.0007 to 0.439 mV, vref_tc 4.3 to 94.4 ppm/C (94.4 at ss_cold sample 4), dac_lsb
-0.590 to 0.661 mV, psrr_1k 69.8 to 72.1 dB, ready_time 40.5 to 44.5 us and supply current 39.5 uA.
-In that run the stb bench at tt found no operating point with the shunt that the extracted loop
-needs; the shunt is now set in signoff/bgr_loop.toml alone, and `signoff sim signoff/bgr.toml stb
-psrr` on commit 646c8d9 met phase_margin (62.5 to 67.1 deg), loop_gain_1k and loop_crossover at the
-three corners. The start-up block's tt sample 1 stopped at the bias npn, so its four mismatch rows are
-open; the other seven samples give DVDD-good fall 0.952 to 0.973 V (signoff/pending).
+The DAC count adds a bench offset that follows the code, as the op-amp's own offset does in use;
+without it the core has no operating point at code 0 at -40 C (doc/design_notes.rst, Loop at code 0
+in the cold). psrr_1k and phase_margin are judged on the schematics here; the configuration
+signoff/bgr_loop.toml judges the same figures with the drawn blocks extracted (see Drawn blocks).
+The model rows compare the model with the schematics, and the logic and flow rows are judged once,
+since the flow times its own slow and fast corners.
 
 The rows of the project's own configuration, from the design review, are:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | rel_steady (falls of REL in a powerup) | 0 | 0 | 0 | 0 | powerup |
-| vref_held_in_cal (VREF drop with the loop open) | at most 50 mV | 14.2 mV | 9.9 mV | 16.0 mV | powerup (signoff sim, keeper on VREF) |
-| vref_cal_excursion (either way, CAL high and 2 us after) | at most 50 mV | 14.2 mV | 18.0 mV | 20.8 mV | powerup (signoff sim, keeper on VREF) |
-| cmp_matches_loop (static trip against closed loop) | at most 0.1 mV | 0.0023 mV | 0.0005 mV | 0.0029 mV | dac_cmp |
+| vref_held_in_cal (VREF drop with the loop open) | at most 50 mV | 14.2 mV | 9.9 mV | 16.0 mV | powerup |
+| vref_cal_excursion (either way, CAL high and 2 us after) | at most 50 mV | 14.2 mV | 18.0 mV | 20.8 mV | powerup |
+| cmp_matches_loop (static trip against closed loop) | at most 0.1 mV | 0.0009 mV | 0.0056 mV | 0.0041 mV | dac_cmp |
 | quarter_lsb_decisions (six bits at plus and minus a quarter LSB) | 0 wrong | 0 | 0 | 0 | dac_cmp |
-| half_step_rounds | 0.25 to 0.75 LSB | 0.496 LSB | 0.499 LSB | 0.495 LSB | dac_cmp |
-| dac_lsb_drift (mean step, codes 16 to 48) | at most 1 % | 0.38 % | 0.25 % | 0.35 % | dac_cmp (signoff sim at each corner, commit of the 3u by 12u fingers) |
-| dac_step_ratio (8 samples, 27 C) | at most 1.3 | **1.056 to 1.316** (CI run of the keeper change) | | | dac |
-| loop_gain_1k | at least 55 dB | 58.5 dB | 57.3 dB | 58.6 dB | stb |
-| loop_crossover | at least 0.7 MHz | 0.93 MHz | 0.75 MHz | 1.12 MHz | stb |
+| half_step_rounds | 0.25 to 0.75 LSB | 0.499 LSB | 0.491 LSB | 0.493 LSB | dac_cmp |
+| dac_lsb_drift (mean step, codes 16 to 48) | at most 1 % | 0.39 % | 0.26 % | 0.36 % | dac_cmp |
+| dac_step_ratio (8 samples, 27 C) | at most 1.3 | **1.056 to 1.316** | | | dac |
+| loop_gain_1k | at least 55 dB | 58.6 dB | 57.5 dB | 58.4 dB | stb |
+| loop_crossover | at least 0.7 MHz | 0.93 MHz | 0.77 MHz | 1.12 MHz | stb |
 | rel_low_at_2v3 | at most 0.2 V | 0.0 V | 0.0 V | 0.0 V | startup |
-| avdd_monitor_rise (8 samples at tt) | 2.3 to 2.7 V | 2.553 V (2.427 to 2.597 V) | 2.572 V | 2.479 V | startup_block |
-| avdd_monitor_fall (8 samples at tt) | 2.3 to 2.7 V | 2.453 V (2.331 to 2.495 V) | 2.471 V | 2.386 V | startup_block |
-| dvdd_good_rise (8 samples at tt) | at most 1.06 V | 1.001 V (0.954 to 1.018 V) | 1.002 V | 0.976 V | startup_block |
-| dvdd_good_fall (8 samples at tt) | at least 0.92 V | 0.958 V (**0.912** to 0.975 V) | 0.957 V | 0.938 V | startup_block |
-| dvdd_good_fall_high_avdd (AVDD 3.6 V) | at least 0.92 V | | 0.968 V | | startup_block |
+| avdd_monitor_rise (8 samples at tt) | 2.3 to 2.7 V | 2.580 V (2.519 to 2.600 V, **4 samples stopped**) | 2.609 V | 2.492 V | startup_block |
+| avdd_monitor_fall (8 samples at tt) | 2.3 to 2.7 V | 2.481 V (2.421 to 2.500 V, **4 samples stopped**) | 2.509 V | 2.400 V | startup_block |
+| dvdd_good_rise (8 samples at tt) | at most 1.06 V | 1.012 V (0.989 to 1.016 V, **4 samples stopped**) | 1.023 V | 0.978 V | startup_block |
+| dvdd_good_fall (8 samples at tt) | at least 0.92 V | 0.969 V (0.947 to 0.973 V, **4 samples stopped**) | 0.977 V | 0.940 V | startup_block |
+| dvdd_good_fall_high_avdd (AVDD 3.6 V) | at least 0.92 V | | 0.980 V | | startup_block |
 | shifter_floor (AVDD 2.7 and 3.6 V) | at most 0.9 V | 0.76 V | 0.86 V | 0.60 V | lvl_cross |
 | rel_low_avdd_ramp (logic-side REL) | at most 0.3 V | 0.0 V | 0.0 V | 0.0 V | startup_block |
-| rel_low_mid_ramps (logic-side REL below 2.3 V of AVDD, ramps of 20 to 300 us) | at most 0.3 V | 0.0 V | 0.0 V | 0.0 V | startup_ramps (signoff sim) |
-| rel_once_mid_ramps (ramps on which REL does not rise exactly once) | 0 | 0 | 0 | 0 | startup_ramps (signoff sim) |
-| avdd_late_ready, avdd_late_vref (DVDD first, 1 ms AVDD ramp) | READY after the search, 1.164 to 1.236 V | READY after the search, 1.2039 V | | | powerup_slow |
-| slow_ramp_cold_vref, slow_ramp_cold_residual (1 ms ramps, AVDD 3.6 V) | 1.164 to 1.236 V, at most 0.8 mV | | 1.2068 V, 0.284 mV | | powerup_slow |
+| rel_low_mid_ramps (logic-side REL below 2.3 V of AVDD, ramps of 20 to 300 us) | at most 0.3 V | 0.0 V | 0.0 V | 0.0 V | startup_ramps |
+| rel_once_mid_ramps (ramps on which REL does not rise exactly once) | 0 | 0 | 0 | 0 | startup_ramps |
+| avdd_late_ready, avdd_late_vref (DVDD first, 1 ms AVDD ramp) | READY after the search, 1.164 to 1.236 V | READY after the search, 1.2042 V | | | powerup_slow |
+| slow_ramp_cold_vref, slow_ramp_cold_residual (1 ms ramps, AVDD 3.6 V) | 1.164 to 1.236 V, at most 0.8 mV | | 1.2071 V, 0.293 mV | | powerup_slow |
 
-In that run cmp_matches_loop was refused as read, not as measured: its 0.0029 mV lay so far under the
-0.1 mV limit that signoff asked whether it is printed in mV. It is, and commit b60fefa says so
-(as_printed in signoff/bgr.toml).
-
-The offset before calibration had a sigma of 2.36 mV over the 16 samples at tt and 27 C, and the
-calibrated codes ran from 24 to 37.
+The start-up block's samples 1, 2, 5 and 6 at tt stopped with 'Timestep too small' at the bias
+npn (signoff/pending); the ranges in brackets are those of the samples that gave the figure before
+or without the stop. The 64 powerups of `make mismatch64` in the datasheet's run show that
+vref_held_in_cal and vref_cal_excursion, which are judged on the nominal runs, reach up to 115 mV on
+mismatch samples (doc/datasheet.rst, Open items).
 
 ## Behavioural model
 
@@ -256,9 +239,10 @@ make test
 ```
 
 `.ci/run` installs what is missing, builds everything from source and runs `make test`. It
-fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On a clean clone of commit a010f29 on eight cores
-the whole of it took 52.4 minutes, with two other runs on the machine for its first nine minutes, 49 of them (2925 s) the spec checks of signoff/bgr.toml, against
-the 45 minutes that it is held to (doc/design_notes.rst, run time).
+fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On a clean clone of commit 72c6bb6 on eight cores, with
+nothing else on the machine, the whole of it took 78.0 minutes, 72 of them (4339 s) the spec checks
+of signoff/bgr.toml. That is over the 75 minutes that it is held to and the 60 that the model's
+issue asked for, and under the 120 that CI allows (doc/design_notes.rst, run time).
 
 The two slow power-ups of the sign-off run can also be run alone: `make powerup-slow` (both rails
 on 1 ms ramps at ss, -40 C, AVDD 3.6 V and DVDD 1.08 V) and `make powerup-avdd-late` (DVDD and the
