@@ -46,22 +46,10 @@ def code_from_log(text):
 
 def read_sweep(text):
     """Temperature and VREF columns of a wrdata file (pairs of scale and value)."""
-    temps, volts = [], []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise MeasureError(f"line {number}: expected two columns, got {len(fields)}")
-        try:
-            temp, volt = float(fields[0]), float(fields[1])
-        except ValueError as error:
-            raise MeasureError(f"line {number}: {line.strip()!r}") from error
-        temps.append(temp)
-        volts.append(volt)
-    if len(temps) < 2:
+    rows = read_table(text, 2)
+    if len(rows) < 2:
         raise MeasureError("sweep has fewer than two points")
-    return temps, volts
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 def merge_sweeps(first, second, tolerance=1e-3):
