@@ -91,33 +91,32 @@ module bgr_analog_model #(
     return i;
   endfunction
 
-  function automatic real share(input real t);
+  function automatic real between(input real low, input real high, input real t);
     int i;
     real s;
     i = below(t);
     s = (t - temp_grid[i]) / (temp_grid[i+1] - temp_grid[i]);
-    return s < 0.0 ? 0.0 : (s > 1.0 ? 1.0 : s);
+    s = s < 0.0 ? 0.0 : (s > 1.0 ? 1.0 : s);
+    return low + s * (high - low);
   endfunction
 
   function automatic real vbal_at(input real t);
     int i;
     i = below(t);
-    return vbal[i] + share(t) * (vbal[i+1] - vbal[i]);
+    return between(vbal[i], vbal[i+1], t);
   endfunction
 
   function automatic real core_gain_at(input real t);
     int i;
     i = below(t);
-    return core_gain[i] + share(t) * (core_gain[i+1] - core_gain[i]);
+    return between(core_gain[i], core_gain[i+1], t);
   endfunction
 
   function automatic real dac_offset(input int code, input bit half_step, input real t);
     int i;
-    real low, high;
     i = below(t);
-    low = half_step ? cal_offset[i*CODES+code] : loop_offset[i*CODES+code];
-    high = half_step ? cal_offset[(i+1)*CODES+code] : loop_offset[(i+1)*CODES+code];
-    return low + share(t) * (high - low);
+    if (half_step) return between(cal_offset[i*CODES+code], cal_offset[(i+1)*CODES+code], t);
+    return between(loop_offset[i*CODES+code], loop_offset[(i+1)*CODES+code], t);
   endfunction
 
   // closed-loop X - Y, and its comparator-mode twin with the half step on
