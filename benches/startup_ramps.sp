@@ -22,7 +22,8 @@ foreach ramp 20u 50u 100u 300u
   let rel_y_max = vecmax(v(y)*low)
   let hi = (v(y) gt 0.5*v(dvdd))*(time gt 10u)
   let n = length(hi)
-  let edges = mean(abs(hi[1,n-1] - hi[0,n-2]))*(n-1)
+  * a mean times a count is not an exact integer, so it is rounded before the comparison below
+  let edges = floor(mean(abs(hi[1,n-1] - hi[0,n-2]))*(n-1) + 0.5)
   let rel_end = hi[n-1]
   let measured = measured + 1 + 0*(rel_y_max + edges + rel_end)
   echo "ramp $ramp: rel_y_max = $&rel_y_max edges = $&edges rel_end = $&rel_end"

@@ -722,6 +722,60 @@ of the kit buffer that drives it. With a 20 ns or 100 ns edge there, with or wit
 copies of that run went through, their figures within 0.03 uV of each other, so the bench now raises CAL in
 20 ns.
 
+The npn is where ngspice reports the stop, not where Newton fails. To see the iterations, ngspice 45
+was built from its source in a scratch folder with two prints added, one for each junction whose
+step the VBIC load limits (with the proposed and the previous voltage) and one for every node that
+fails the convergence test. That build was run on the start-up block's sample 2 at tt, which stops at
+277.93 us of the 1 ms AVDD ramp (AVDD at 0.85 V) with the installed ngspice and with this build alike,
+in a reproducer of 12 s that holds the first run of the bench alone:
+
+- The first step that failed (108 ns, after an accepted one of 77 ns) failed in the start-up block.
+  Within its 100 iterations ibsn, prn, top, ta and oa moved by volts from one iteration to the next
+  (prn to 6.8 V, ta to -16 V), and the inner nodes of the series stacks (g1 to g3 of the four long
+  PMOS of the bias-good pull-up, r0 to r2 of the REL gate's PMOS stack, gs and gs2) by tens to
+  hundreds of volts. Every device there runs in weak inversion at that supply.
+- ngspice retries each failed step at an eighth of its length from the last iterate of the failed
+  attempt, not from the last accepted point, so each retry started from the same wild values and
+  failed the same way, down to 2.5e-19 s.
+- The kit's MOS models (PSP 103 through OSDI) contain no voltage limiting, so no MOS reports a
+  limited step. In the last attempts the npn's internal junctions were proposed at -184 V and
+  18,537 V, and xq3 was the last device whose junction step the VBIC load limited, which is the
+  device that 'trouble with' names.
+
+The same build ran samples 1, 5 and 6 of that bench through, and a second build made like the
+installed one (GCC 14, with the predictor and CIDER) ran sample 1's stopping run through, so the
+stops also depend on rounding.
+The pattern above names what the circuit contributed: nodes that only devices in weak inversion
+hold (the inner nodes of series stacks, most of all), and a strong device that switches a node of
+a few fF (the kicker's kon, 3 fF, driven by a 1u/1u PMOS).
+
+Three changes remove those nodes and edges from the start-up block:
+
+- The bias-good pull-up, four 0.5u/120u PMOS in series, is one 0.5u/480u device, so that no inner
+  node is left between devices that are both nearly off.
+- REL is a NOR of four pull-downs against a current-source load (a 2u/16u PMOS copy of pb, 0.5 uA),
+  in place of a stack of four PMOS. The load is off until IBS flows, and any one pull-down beats it.
+  REL now rises 3.0 us after AVDD crosses the rise point at tt, against 2.2 us.
+- The kicker's PMOS that drives kon is 0.5u/4u instead of 1u/1u.
+
+The bench of the start-up block also loaded IB from an ideal source at AVDD minus 1.1 V and IZ and IK
+from sources at 0.7 V and 1.2 V, which forward-biased the drain junctions of the bias outputs while
+AVDD was low (IB sat at -1.1 V with no supply). They are now a diode-connected PMOS as in the op-amp,
+a diode-connected NMOS, and 120 kohm. With the bench change alone, samples 4 and 8 stopped in place of
+1, 2, 5 and 6.
+
+With all of them, signoff sim startup_block at tt ran the nominal run, the 3.6 V run and the eight
+samples through with no stop, and the four mismatch rows were met: the AVDD rise point 2.526 to
+2.590 V, the fall point 2.426 to 2.488 V, the DVDD-good rise 0.984 to 1.014 V and fall 0.941 to
+0.971 V. The startup bench met its rows at the three corners. In the startup_ramps bench the count
+of ramps with one REL edge compared a mean times a count with 1, which is not exact in floating
+point; at tt it counted two of four ramps as bad that had one edge each, and the count is now rounded.
+
+With xtrtol 7 in the powerups, on the circuit before these changes, all 33 powerups of signoff sim
+powerup at tt ran through (132 s median with seven side by side), and so did the 16 of the full set
+at all corners that finished before that run was stopped. The whole set of 83 has not been run with
+xtrtol 7, so it is not in the benches yet.
+
 Operating points of the model's block runs
 ------------------------------------------
 

@@ -296,3 +296,33 @@ IK to the core (within 0.5 % from -40 to 125 C), break-before-make of the strong
 (16 mV at tt), the strong switch's on-resistance (115 to 199 ohm) and leakage (1.04 nA at ff_hot),
 the case of CAL rising while the gate still ramps (it cannot, since CAL rises again at least 6 us
 after it fell), and the residual, code and READY timing at the three corners.
+
+Review of the landing that drew the core
+----------------------------------------
+
+A review of the landing that drew bgr_core, ota_pair and trim_dac read every block and ran the
+start-up block, the powerups and the comparator bench on copies of their run folders. Its findings
+on VREF through mode changes, recovery, supply dips, the clock range and TC margin are not taken up
+yet. The one below is taken up here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Runs stop with 'Timestep too small' naming the bias npn (xq3), which keeps xtrtol out of the
+       powerups, KLU out of the DAC count and the start-up block's four mismatch rows open.
+     - serious
+     - An instrumented build of ngspice showed the first failing iterations in nodes held only by
+       devices in weak inversion (inner nodes of series stacks in the start-up block) and a retry
+       that restarts from the failed iterate; the npn is only the last device to report a limited
+       step. The bias-good pull-up is one device, REL is a NOR against a current-source load, and
+       the kicker's kon driver is weak (design notes, stops at the bias npn). xtrtol and KLU are not
+       back yet.
+     - rows avdd_monitor_rise_mismatch, avdd_monitor_fall_mismatch, dvdd_good_rise_mismatch and
+       dvdd_good_fall_mismatch (startup_block at tt, eight samples)
