@@ -772,9 +772,35 @@ of ramps with one REL edge compared a mean times a count with 1, which is not ex
 point; at tt it counted two of four ramps as bad that had one edge each, and the count is now rounded.
 
 With xtrtol 7 in the powerups, on the circuit before these changes, all 33 powerups of signoff sim
-powerup at tt ran through (132 s median with seven side by side), and so did the 16 of the full set
-at all corners that finished before that run was stopped. The whole set of 83 has not been run with
-xtrtol 7, so it is not in the benches yet.
+powerup at tt ran through (132 s median with seven side by side). On the changed circuit the whole
+set of 83 with xtrtol 7 took 15.8 minutes with eight side by side, and 81 ran through. Two stopped:
+tt, -40 C, sample 3 at 2.24 us, with AVDD at 0.74 V in its ramp, and ff_hot, -40 C, sample 5 at
+20.0 us, in the search. The instrumented build (GCC 14) carried the first of them past its stop, and
+its iterations at 2.29 us show the same kind of failure at low supply: within one attempt AVDD itself
+moved by 17 mV through its 1 ohm source, IB went to -1.06 V and IZ to -0.15 V, which forward-biases
+drain junctions for an iteration, while every device was in weak inversion. xtrtol therefore stays
+out of the powerups.
+
+The comparator bench at ff_hot with CAL raised in 2 ns, as before the bench was given 20 ns, still
+stops 60 ns after the edge (30.00006 us), and a copy of that run alone stops again in 102 s. The
+instrumented build ran it through, but its iterations after the edge show where the failing attempts
+begin: the inner node of the kit buffer that drives CAL (net1 of sg13g2_buf_1) went from 1.21 V to
+-1.35 V in one iteration of an 0.8 ns step, then CAL and the trim bits' buffers did the same, and
+only in the later, shorter retries were the core's npn junctions proposed at -1.7 V. So the stops
+begin wherever a node is driven hard or held weakly, in MOS devices that do not limit their steps,
+and the bench keeps its 20 ns edge.
+
+KLU was tried again in the two benches that had stopped with it. In the start-up block's bench at tt
+(the nominal run, the 3.6 V run and the eight samples) every run went through and every row figure
+was the same as without KLU to 1 uV, and so did the eight samples at ss_cold and at ff_hot (runs of
+the bench with samples at those corners, made only for this). Its nominal run at tt took 260 s with
+KLU against 290 s without, side by side, a saving of under a minute of CI; it is not in the bench
+yet, since startup_ramps, which shares its setup, has not been run with it. In the DAC count every one of its 17 runs went through, and the
+nominal runs at the three corners and three temperatures gave the same step and range to 0.1 uV,
+but samples 5, 7 and 8 at tt moved by 0.6 to 1.1 % in their largest step (sample 5 from 1.316 to
+1.326 times the mean step, against the limit of 1.3 of the pending row dac_step_ratio). That is more
+than a tenth of the margin of a row that is already missed, so the DAC count keeps the default
+solver.
 
 Operating points of the model's block runs
 ------------------------------------------
