@@ -756,7 +756,9 @@ Three changes remove those nodes and edges from the start-up block:
 - REL is a NOR of four pull-downs against a current-source load (a 2u/16u PMOS copy of pb, 0.5 uA),
   in place of a stack of four PMOS. The load is off until IBS flows, and any one pull-down beats it.
   REL now rises 3.0 us after AVDD crosses the rise point at tt, against 2.2 us.
-- The kicker's PMOS that drives kon is 0.5u/4u instead of 1u/1u.
+- The kicker's PMOS that drives kon is 0.5u/4u instead of 1u/1u. A reading of the change later
+  found that the slew of ok sets kon's edge either way (10 to 30 ns by hand estimate), so this one
+  does little (design review, N5).
 
 The bench of the start-up block also loaded IB from an ideal source at AVDD minus 1.1 V and IZ and IK
 from sources at 0.7 V and 1.2 V, which forward-biased the drain junctions of the bias outputs while

@@ -326,3 +326,57 @@ yet. The one below is taken up here.
        back yet.
      - rows avdd_monitor_rise_mismatch, avdd_monitor_fall_mismatch, dvdd_good_rise_mismatch and
        dvdd_good_fall_mismatch (startup_block at tt, eight samples)
+
+The change of N1 was then read against the specification by a reviewer who had no part in it, by
+hand calculation and without simulation (commit 6263023, with the start-up block, the bias
+generator, bgr_ana, lvldn and the start-up benches). The reviewer found REL held low in every case
+that the specification names (AVDD below the monitor, DVDD below DVDD-good, no bias current, the
+power-on hold, AVDD below a PMOS threshold, where pb follows AVDD and the load stays off), the supply
+current after READY unchanged, one pull-down beating the load at both corners, a valid high level
+against the 20 Mohm resistor at both corners, and the kicker's path unchanged. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N2
+     - The REL load's 32 um2 gate hangs on pb, which also sets top's current. Its gate-drain charge
+       at REL's edges steps pb by about 45 mV and top's current by about 17 % for about 0.2 us, by
+       hand estimate, and pb's capacitance grows by half.
+     - minor
+     - Not mended yet. Proposed: 0.5u/4u for the load (the same W/L at a sixteenth of the gate), or
+       a diode of its own, as the kicker has.
+     - rows avdd_monitor_fall, dvdd_good_fall and rel_steady
+   * - N3
+     - The kit's HV PMOS cell draws at most 10 um of length, so the 0.5u/480u pull-up (like the
+       200 um devices of the bias generator and the start-up block) would be drawn as many devices in
+       series, which brings the inner nodes back in the extraction.
+     - minor, serious once the block is drawn
+     - Not mended. The block is not drawn yet. A hand-drawn gate that LVS reads as one device, or
+       another pull-up, is needed before it is.
+     - drc and lvs of startup once drawn
+   * - N4
+     - The start-up benches load IZ with a 2u/4u NMOS diode where the DAC has a 216u/12u one, which
+       leaves IZ 0.2 to 0.3 V high, and IK with 120 kohm, which gives 1.37 V at 11.4 uA where VREF is
+       1.2 V.
+     - minor
+     - Not mended yet. Proposed: the DAC's diode for IZ and 105 kohm for IK.
+     - benches startup_block and startup_ramps
+   * - N5
+     - Two comments of the change were wrong: the stack's inner nodes floated when one of its devices
+       was off, and the weaker kon driver still switches kon in 10 to 30 ns, since ok's slew sets
+       the edge.
+     - minor
+     - Both comments corrected.
+     - none (comments)
+   * - N6
+     - The start-up block's bench still counts REL's edges as a mean times a count, as startup_ramps
+       did. Those counts are printed, not judged.
+     - minor
+     - Not mended yet.
+     - bench startup_block (rel_rises, rel_falls)

@@ -65,7 +65,7 @@ xmpor por tapa VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 
 * rel, nor of the four against a current-source load
 * The load is a copy of pb, so it is off until ibs flows, and any one pull-down beats it. A stack of four
-* pmos left three inner nodes that floated while an input was low.
+* pmos had inner nodes that floated whenever one of its devices was off.
 xmr0 REL pb VDD VDD sg13_hv_pmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 0.5 ua, three times what rrel takes at 3.3 v
 xmr7 REL por VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmr4 REL abad VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -79,7 +79,7 @@ xmkp ok vkick tk VSS sg13_hv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 xmkn gk VREF tk VSS sg13_hv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmkld gk gk VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmklo ok gk VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmks kon ok VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak, kon needs no edge faster than a microsecond
+xmks kon ok VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak, kon drives only the pass gate
 xmkl kon IBS VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * kicker
