@@ -12,9 +12,9 @@ vsud dvdd dvddsu 0
 * bias with its other outputs on their loads
 xbias ib iz ik ibs vdd 0 bias
 vib vibhead ib 0
-xibload vibhead vibhead vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xizload iz iz 0 0 sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-rikload ik 0 120k
+vibload vdd vibhead 1.1
+viz iz 0 0.7
+vik ik 0 1.2
 
 xsu vrefsu ibs dvddsu cal rel vddsu 0 startup
 

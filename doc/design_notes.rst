@@ -749,21 +749,22 @@ The pattern above names what the circuit contributed: nodes that only devices in
 hold (the inner nodes of series stacks, most of all), and a strong device that switches a node of
 a few fF (the kicker's kon, 3 fF, driven by a 1u/1u PMOS).
 
-Three changes remove those nodes and edges from the start-up block:
+Three changes were made to remove those nodes and edges from the start-up block, and were taken back
+after the .ci/run described at the end of this section:
 
-- The bias-good pull-up, four 0.5u/120u PMOS in series, is one 0.5u/480u device, so that no inner
-  node is left between devices that are both nearly off.
-- REL is a NOR of four pull-downs against a current-source load (a 2u/16u PMOS copy of pb, 0.5 uA),
+- The bias-good pull-up, four 0.5u/120u PMOS in series, became one 0.5u/480u device, so that no
+  inner node was left between devices that are both nearly off.
+- REL became a NOR of four pull-downs against a current-source load (a 2u/16u PMOS copy of pb, 0.5 uA),
   in place of a stack of four PMOS. The load is off until IBS flows, and any one pull-down beats it.
-  REL now rises 3.0 us after AVDD crosses the rise point at tt, against 2.2 us.
-- The kicker's PMOS that drives kon is 0.5u/4u instead of 1u/1u. A reading of the change later
+  REL then rose 3.0 us after AVDD crosses the rise point at tt, against 2.2 us.
+- The kicker's PMOS that drives kon became 0.5u/4u instead of 1u/1u. A reading of the change later
   found that the slew of ok sets kon's edge either way (10 to 30 ns by hand estimate), so this one
   does little (design review, N5).
 
-The bench of the start-up block also loaded IB from an ideal source at AVDD minus 1.1 V and IZ and IK
-from sources at 0.7 V and 1.2 V, which forward-biased the drain junctions of the bias outputs while
-AVDD was low (IB sat at -1.1 V with no supply). They are now a diode-connected PMOS as in the op-amp,
-a diode-connected NMOS, and 120 kohm. With the bench change alone, samples 4 and 8 stopped in place of
+The bench of the start-up block loads IB from an ideal source at AVDD minus 1.1 V and IZ and IK
+from sources at 0.7 V and 1.2 V, which forward-bias the drain junctions of the bias outputs while
+AVDD was low (IB sits at -1.1 V with no supply). In the attempt they were a diode-connected PMOS as in the
+op-amp, a diode-connected NMOS, and 120 kohm. With the bench change alone, samples 4 and 8 stopped in place of
 1, 2, 5 and 6.
 
 With all of them, signoff sim startup_block at tt ran the nominal run, the 3.6 V run and the eight
@@ -771,7 +772,8 @@ samples through with no stop, and the four mismatch rows were met: the AVDD rise
 2.590 V, the fall point 2.426 to 2.488 V, the DVDD-good rise 0.984 to 1.014 V and fall 0.941 to
 0.971 V. The startup bench met its rows at the three corners. In the startup_ramps bench the count
 of ramps with one REL edge compared a mean times a count with 1, which is not exact in floating
-point; at tt it counted two of four ramps as bad that had one edge each, and the count is now rounded.
+point; with the changed block at tt it counted two of four ramps as bad that had one edge each, and the
+count is now rounded.
 
 With xtrtol 7 in the powerups, on the circuit before these changes, all 33 powerups of signoff sim
 powerup at tt ran through (132 s median with seven side by side). On the changed circuit the whole
@@ -803,6 +805,19 @@ but samples 5, 7 and 8 at tt moved by 0.6 to 1.1 % in their largest step (sample
 1.326 times the mean step, against the limit of 1.3 of the pending row dac_step_ratio). That is more
 than a tenth of the margin of a row that is already missed, so the DAC count keeps the default
 solver.
+
+The .ci/run of commit bf9ed4f, which carried these start-up block changes, on a clean clone with
+nothing else on the machine, took 73.0 minutes (4382 s) and exited 1. It met every row that it judged except dac_step_ratio, and the four
+mismatch rows of the start-up block among them, but one of its three faults was not caught. In the
+fault build of the DAC's bit 3 typed at the size of bit 2, the model bench at ss_cold exited with an
+error: the transistors' held-code sweep, run up and down in temperature from 25 C, gave 1.1996 V one
+way and 1.6975 V the other at 20 C, so the sweep had found a second operating point of the whole
+circuit with VREF high, and residual_offset_model gave no value to fail. With the start-up block of
+before, the same fault was caught in the .ci/run of commit 72c6bb6. The operating point has not
+been looked at yet. The start-up block and the bench loads are therefore back as they were, and the
+four mismatch rows are on the pending list again; the rounding of startup_ramps stays (signoff sim startup_ramps
+at the three corners on the restored block: no ramp counted as bad). This was the first attempt at
+the stop through the circuit.
 
 Operating points of the model's block runs
 ------------------------------------------

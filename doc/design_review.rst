@@ -321,15 +321,16 @@ yet. The one below is taken up here.
      - An instrumented build of ngspice showed the first failing iterations in nodes held only by
        devices in weak inversion (inner nodes of series stacks in the start-up block) and a retry
        that restarts from the failed iterate; the npn is only the last device to report a limited
-       step. The bias-good pull-up is one device, REL is a NOR against a current-source load, and
-       the kicker's kon driver is weak (design notes, stops at the bias npn). xtrtol and KLU are not
-       back yet.
+       step. A first attempt at the circuit (the bias-good pull-up as one device, REL as a NOR
+       against a current-source load, a weaker kon driver) ran the eight samples through, but was
+       taken back when a fault build of the model bench then found a second operating point
+       (design notes, stops at the bias npn). Not mended; xtrtol and KLU are not back.
      - rows avdd_monitor_rise_mismatch, avdd_monitor_fall_mismatch, dvdd_good_rise_mismatch and
        dvdd_good_fall_mismatch (startup_block at tt, eight samples)
 
-The change of N1 was then read against the specification by a reviewer who had no part in it, by
-hand calculation and without simulation (commit 6263023, with the start-up block, the bias
-generator, bgr_ana, lvldn and the start-up benches). The reviewer found REL held low in every case
+The first attempt at N1 (commit 6263023, since taken back) was read against the specification by a
+reviewer who had no part in it, by hand calculation and without simulation (the start-up block, the
+bias generator, bgr_ana, lvldn and the start-up benches). The reviewer found REL held low in every case
 that the specification names (AVDD below the monitor, DVDD below DVDD-good, no bias current, the
 power-on hold, AVDD below a PMOS threshold, where pb follows AVDD and the load stays off), the supply
 current after READY unchanged, one pull-down beating the load at both corners, a valid high level
@@ -372,7 +373,7 @@ against the 20 Mohm resistor at both corners, and the kicker's path unchanged. T
        was off, and the weaker kon driver still switches kon in 10 to 30 ns, since ok's slew sets
        the edge.
      - minor
-     - Both comments corrected.
+     - Both comments were corrected, and went with the change when it was taken back.
      - none (comments)
    * - N6
      - The start-up block's bench still counts REL's edges as a mean times a count, as startup_ramps
