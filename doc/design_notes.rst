@@ -666,6 +666,11 @@ are named late among the project's own rows, started about 60 minutes in and set
 spec checks. The cost stays to be cut in the benches themselves (xtrtol and KLU wait on the stop
 at the bias npn, below).
 
+The .ci/run of commit bf9ed4f on a clean clone, with nothing else on the machine, took 73.0 minutes
+(4382 s), 67 of them (4026 s) the spec checks of signoff/bgr.toml, but it exited 1 on a fault that
+a start-up block change left uncaught, and that change was taken back (stops at the bias npn,
+below). The 75 minutes are not yet shown on a passing run.
+
 Stops at the bias npn
 ---------------------
 
