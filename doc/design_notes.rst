@@ -768,17 +768,17 @@ after the .ci/run described at the end of this section:
 
 The bench of the start-up block loads IB from an ideal source at AVDD minus 1.1 V and IZ and IK
 from sources at 0.7 V and 1.2 V, which forward-bias the drain junctions of the bias outputs while
-AVDD was low (IB sits at -1.1 V with no supply). In the attempt they were a diode-connected PMOS as in the
-op-amp, a diode-connected NMOS, and 120 kohm. With the bench change alone, samples 4 and 8 stopped in place of
-1, 2, 5 and 6.
+AVDD is low (IB sits at -1.1 V with no supply). In the attempt they were a diode-connected PMOS as
+in the op-amp, a diode-connected NMOS, and 120 kohm. With the bench change alone, samples 4 and 8
+stopped in place of 1, 2, 5 and 6.
 
 With all of them, signoff sim startup_block at tt ran the nominal run, the 3.6 V run and the eight
 samples through with no stop, and the four mismatch rows were met: the AVDD rise point 2.526 to
 2.590 V, the fall point 2.426 to 2.488 V, the DVDD-good rise 0.984 to 1.014 V and fall 0.941 to
 0.971 V. The startup bench met its rows at the three corners. In the startup_ramps bench the count
 of ramps with one REL edge compared a mean times a count with 1, which is not exact in floating
-point; with the changed block at tt it counted two of four ramps as bad that had one edge each, and the
-count is now rounded.
+point; with the changed block at tt it counted two of four ramps as bad that had one edge each,
+and the count is now rounded.
 
 With xtrtol 7 in the powerups, on the circuit before these changes, all 33 powerups of signoff sim
 powerup at tt ran through (132 s median with seven side by side). On the changed circuit the whole
@@ -799,29 +799,30 @@ only in the later, shorter retries were the core's npn junctions proposed at -1.
 begin wherever a node is driven hard or held weakly, in MOS devices that do not limit their steps,
 and the bench keeps its 20 ns edge.
 
-KLU was tried again in the two benches that had stopped with it. In the start-up block's bench at tt
+KLU was tried again in the two benches that had stopped with it. In the start-up block's bench, on
+the changed block, at tt
 (the nominal run, the 3.6 V run and the eight samples) every run went through and every row figure
 was the same as without KLU to 1 uV, and so did the eight samples at ss_cold and at ff_hot (runs of
 the bench with samples at those corners, made only for this). Its nominal run at tt took 260 s with
 KLU against 290 s without, side by side, a saving of under a minute of CI; it is not in the bench
-yet, since startup_ramps, which shares its setup, has not been run with it. In the DAC count every one of its 17 runs went through, and the
-nominal runs at the three corners and three temperatures gave the same step and range to 0.1 uV,
+yet, since startup_ramps, which shares its setup, has not been run with it. In the DAC count every
+one of its 17 runs went through, and the nominal runs at the three corners and three temperatures gave the same step and range to 0.1 uV,
 but samples 5, 7 and 8 at tt moved by 0.6 to 1.1 % in their largest step (sample 5 from 1.316 to
 1.326 times the mean step, against the limit of 1.3 of the pending row dac_step_ratio). That is more
 than a tenth of the margin of a row that is already missed, so the DAC count keeps the default
 solver.
 
 The .ci/run of commit bf9ed4f, which carried these start-up block changes, on a clean clone with
-nothing else on the machine, took 73.0 minutes (4382 s) and exited 1. It met every row that it judged except dac_step_ratio, and the four
-mismatch rows of the start-up block among them, but one of its three faults was not caught. In the
+nothing else on the machine, took 73.0 minutes (4382 s) and exited 1. It met every row that it
+judged except dac_step_ratio, and the four mismatch rows of the start-up block among them, but one of its three faults was not caught. In the
 fault build of the DAC's bit 3 typed at the size of bit 2, the model bench at ss_cold exited with an
 error: the transistors' held-code sweep, run up and down in temperature from 25 C, gave 1.1996 V one
 way and 1.6975 V the other at 20 C, so the sweep had found a second operating point of the whole
 circuit with VREF high, and residual_offset_model gave no value to fail. With the start-up block of
 before, the same fault was caught in the .ci/run of commit 72c6bb6. The operating point has not
 been looked at yet. The start-up block and the bench loads are therefore back as they were, and the
-four mismatch rows are on the pending list again; the rounding of startup_ramps stays (signoff sim startup_ramps
-at the three corners on the restored block: no ramp counted as bad). This was the first attempt at
+four mismatch rows are on the pending list again. The rounding of startup_ramps stays (signoff sim
+startup_ramps at the three corners on the restored block counted no ramp as bad). This was the first attempt at
 the stop through the circuit.
 
 Operating points of the model's block runs
