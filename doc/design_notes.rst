@@ -669,7 +669,9 @@ at the bias npn, below).
 The .ci/run of commit bf9ed4f on a clean clone, with nothing else on the machine, took 73.0 minutes
 (4382 s), 67 of them (4026 s) the spec checks of signoff/bgr.toml, but it exited 1 on a fault that
 a start-up block change left uncaught, and that change was taken back (stops at the bias npn,
-below). The 75 minutes are not yet shown on a passing run.
+below). The .ci/run of commit 4791e05, with that change taken back, took 76.7 minutes (4603 s) on a
+clean clone with nothing else on the machine and exited 0 (bgr and bgr_loop open, every failure on the
+pending list, faults 3 of 3; bgr_core, ota_pair and trim_dac passed), still over the 75 minutes.
 
 Stops at the bias npn
 ---------------------
