@@ -561,6 +561,15 @@ cores, so each comparison below was made between runs started side by side.
    * - xtrtol 7 in the powerups (powerup at tt, counted, not timed); taken back
      - 43,271 iterations, 10,794 time points
      - 27,050 iterations, 6,358 time points, same code and residual, but 12 of 83 powerups stopped
+   * - xtrtol 7 in the powerup at tt, on the start-up block with resistor pull-ups; not taken
+     - 169 s
+     - 124 s, same code, residual and VREF, but 2 of the 33 powerups at tt stopped
+   * - the same with steps of at most 20 ns instead of 50 ns; not taken
+     - 169 s
+     - 114 s, same code, residual and VREF, but 2 of the 33 powerups at tt stopped
+   * - KLU in the start-up block's bench and startup_ramps (nominal run at tt, two side by side)
+     - 334 s
+     - 294 s, same row figures in both benches at tt (eight samples included)
 
 A powerup at tt had 13,755 time points (3,299 of them rejected) and 41,962 iterations. Of its 150 s,
 80 s went to loading the devices and 53 s to factoring the matrix, which KLU cut to 16 s, and the
@@ -672,6 +681,15 @@ a start-up block change left uncaught, and that change was taken back (stops at 
 below). The .ci/run of commit 4791e05, with that change taken back, took 76.7 minutes (4603 s) on a
 clean clone with nothing else on the machine and exited 0 (bgr and bgr_loop open, every failure on the
 pending list, faults 3 of 3; bgr_core, ota_pair and trim_dac passed), still over the 75 minutes.
+
+In that run of 4791e05 the runs of signoff/bgr.toml took 552 minutes of one core, and the spec
+checks ended 71.1 minutes after they began, against 69.0 for the runs spread evenly over eight
+cores. The eight DAC count samples of dac_step_ratio and the comparator bench, named late among the
+project's own rows, started last and set the end. A replay of those durations on eight cores, in
+the order in which signoff queues them, gave 71.1 minutes as run and 69.7 minutes with the rows of
+the DAC count and the comparator bench moved up after those of powerup_slow, so they now stand
+there in signoff/bgr.toml. The KLU of the start-up block's bench takes about 5 more minutes of one
+core off, but its eight samples at tt now run to the end where four of them stopped early.
 
 Stops at the bias npn
 ---------------------
@@ -806,8 +824,8 @@ the changed block, at tt
 (the nominal run, the 3.6 V run and the eight samples) every run went through and every row figure
 was the same as without KLU to 1 uV, and so did the eight samples at ss_cold and at ff_hot (runs of
 the bench with samples at those corners, made only for this). Its nominal run at tt took 260 s with
-KLU against 290 s without, side by side, a saving of under a minute of CI; it is not in the bench
-yet, since startup_ramps, which shares its setup, has not been run with it. In the DAC count every
+KLU against 290 s without, side by side, a saving of under a minute of CI. It went into the shared
+setup of both benches later, once startup_ramps had been run with it (run time). In the DAC count every
 one of its 17 runs went through, and the nominal runs at the three corners and three temperatures gave the same step and range to 0.1 uV,
 but samples 5, 7 and 8 at tt moved by 0.6 to 1.1 % in their largest step (sample 5 from 1.316 to
 1.326 times the mean step, against the limit of 1.3 of the pending row dac_step_ratio). That is more
@@ -821,11 +839,101 @@ fault build of the DAC's bit 3 typed at the size of bit 2, the model bench at ss
 error: the transistors' held-code sweep, run up and down in temperature from 25 C, gave 1.1996 V one
 way and 1.6975 V the other at 20 C, so the sweep had found a second operating point of the whole
 circuit with VREF high, and residual_offset_model gave no value to fail. With the start-up block of
-before, the same fault was caught in the .ci/run of commit 72c6bb6. The operating point has not
-been looked at yet. The start-up block and the bench loads are therefore back as they were, and the
-four mismatch rows are on the pending list again. The rounding of startup_ramps stays (signoff sim
-startup_ramps at the three corners on the restored block counted no ramp as bad). This was the first attempt at
-the stop through the circuit.
+before, the same fault was caught in the .ci/run of commit 72c6bb6. The start-up block and the
+bench loads were then taken back (commit 804257c), and the four mismatch rows went back on the
+pending list. The rounding of startup_ramps stayed (signoff sim startup_ramps at the three corners
+on the restored block counted no ramp as bad). This was the first attempt at the stop through the
+circuit.
+
+The second operating point was not one of the circuit. The sweep deck of that fault build, run
+again by hand, gave 1.18675 V from a fresh operating point at 20 C, as the start-up block of
+before had. The sweep up took 1.1996 V for its first point and drifted to 1.13 V by 50 C, and the
+sweep down, which began from the end of the sweep up, needed ngspice's transient operating point
+and settled at 1.6975 V with the op-amp's first stage collapsed. At reltol 1e-4 Newton stopped on
+those points once its steps were under the tolerance, tens of millivolts from the solution. With
+reltol at 1e-5 both sweeps of that fault build gave 1.18675 V at 20 C, and every point agreed with
+the sweeps on the start-up block of before to 0.1 uV. A sweep of the design at tt took the same 35 s
+either way (the fault build's took 27 s against 68 s), and at reltol 1e-4 that sweep too was 47 uV
+off at 95 C. The held-code sweep (benches/tc_sweep.sp) now runs at reltol 1e-5.
+
+The start-up block changes then went back in, with the reviewer's proposals N2, N4 and N6 (a 0.5u/4u
+REL load, the DAC's diode and 105 kohm as the bench loads of IZ and IK, and rounded edge counts in
+startup_block), and signoff sim startup_block at tt stopped sample 5 in its kicker run at 10.96 us.
+The instrumented build showed the first failing iterations at YB of the level shifter that takes
+REL to DVDD (lvldn), which swung between 0.64 and 0.94 V from one iteration to the next, with REL at
+1.45 V. The 0.5 uA load charged the 0.3 pF that REL carries from its 20 Mohm resistor at 1.7 V/us,
+so the shifter's keeper loop sat near its trip point for about a microsecond. A copy of that run
+went through with a load of 1, 2 or 4 uA. The load is now 2u/4u (2 uA), which only flows while
+a pull-down holds REL low.
+
+With xtrtol 7, two powerups at tt, -40 C, stopped 2.24 us into the supply ramp, with AVDD at
+0.74 V. From 1.7 us on, bbad, gs, gs2 and ibsn had gone to -0.3 to -0.5 V. Their pull-ups were PMOS
+of 480 um and 200 um with their gates at ground, and as AVDD neared the threshold each channel took
+its charge from the drain, which is how the model shares the channel charge between source and
+drain, and pulled the light drain node down with it. Those pull-ups are now 20 Mohm rhigh resistors,
+which conduct at any AVDD, and the pull-up of the bias generator's start-up node (kick), which a
+200 um PMOS had pulled to -0.37 V, is a 10 Mohm one. xmgn is twice as wide, so that it still sinks
+at least twice what its pull-up gives at every corner. A copy of the stopped powerup then ran past
+the point, with no node under -50 mV outside switching edges. A reviewer who had no part in the
+change found that 20 Mohm on kick, with the 0.3 pF that the resistor itself carries, started the
+bias at ss_cold 11.51 us into a 10 us ramp (design review, N7); with 10 Mohm the bias bench gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias bench
+     - PMOS pull-up (as landed)
+     - 10 Mohm pull-up
+   * - bias started on a 10 us ramp, tt
+     - 7.96 us
+     - 5.42 us
+   * - bias started on a 10 us ramp, ss_cold
+     - 9.56 us
+     - 7.95 us
+   * - bias started on a 1 ms ramp, tt
+     - 415.9 us (AVDD 1.373 V)
+     - 415.3 us (AVDD 1.370 V)
+   * - bias block supply, tt
+     - 6.01 uA
+     - 6.11 uA
+
+IB, IZ, IBS and IK are the same to their five printed digits at tt and at ss_cold.
+
+With all of these, and 20 Mohm still on kick, signoff sim startup_block at tt ran its ten runs
+through, with and without KLU, and met the four mismatch rows: the AVDD rise point 2.528 to
+2.605 V and fall point 2.430 to 2.506 V, DVDD-good rising at 0.997 to 1.021 V and falling at 0.954
+to 0.978 V. REL rose 0.08 to 0.31 us after AVDD crossed the rise point, against 2.2 us with the
+block as landed. The startup and startup_ramps benches met their rows at tt, and so did the
+powerups at tt (READY at 39.5 us against 42.5 us, residual offset at most 0.398 mV). Every
+mismatch draw after the bias generator's start-up moved with the change of device there, and
+signoff sim dac at tt gave a largest step of 1.056 to 1.114 times the mean on the new draws, under
+the limit of 1.3 that sample 5 of the old draws exceeded (1.316), so the row dac_step_ratio is met
+on this set of samples. The spread that gave 1.316 is still in the design (uneven DAC steps under
+mismatch, above).
+
+With 10 Mohm on kick, signoff sim powerup and startup_block at ss_cold and at ff_hot, and startup
+and startup_ramps at ss_cold, met every row and stopped no run, mismatch samples included (those
+benches run more samples at those corners than the sign-off run does). READY rose at 44.5 us at
+ss_cold and 40.5 us at ff_hot, the residual offset stayed within 0.404 mV, and the start-up block's
+samples kept their thresholds within the limits, the closest being the AVDD fall point at 2.349 V
+and DVDD-good falling at 0.925 V, both at ff_hot.
+
+The core bench, which swept up and down from 25 C because no operating point was found at -40 C
+with the passives at either end of their corners, now runs at reltol 1e-5 and sweeps once from
+-40 C. At ss_passives_bcs a copy at reltol 1e-4 with ngspice's optran settled at 1.0962 V at
+-40 C instead. The changed bench (signoff sim core, at the three corners and the six crossings of
+make crossings) found every operating point from -40 C, with VREF at mid-scale 1.1985 to 1.2131 V.
+
+Powerups at tt with xtrtol 7 then stopped on two other samples at -40 C (1 and 8), at 2.243 us. The
+first wild iterations were now at the trim DAC's inner nodes (s0 to s5, sh) and at the level
+shifters' outputs, with AVDD at 0.756 V, where none of the DAC's sinks and switches conducts, in a
+step of 50 ns, the largest that the bench allowed. With the largest step at 20 ns that run went
+through, and the nominal powerup at tt took 114 s with xtrtol 7 and 20 ns, 124 s with xtrtol 7 and
+50 ns and 169 s with neither, side by side, with the same code (32), residual (0.290465 mV) and VREF
+(1.204145 V). But signoff sim powerup at tt with xtrtol 7 and 20 ns stopped two more samples at
+-40 C, sample 4 at 2.437 us in the ramp and sample 8 at 21.0 us in the search, so xtrtol stays out
+of the powerups and their steps stay at 50 ns. The nodes that float below a threshold's worth of
+AVDD (the DAC's inner nodes, the level shifters) are the next place to look.
 
 Operating points of the model's block runs
 ------------------------------------------
