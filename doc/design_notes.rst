@@ -870,11 +870,10 @@ With xtrtol 7, two powerups at tt, -40 C, stopped 2.24 us into the supply ramp, 
 0.74 V. From 1.7 us on, bbad, gs, gs2 and ibsn had gone to -0.3 to -0.5 V. Their pull-ups were PMOS
 of 480 um and 200 um with their gates at ground, and as AVDD neared the threshold each channel took
 its charge from the drain, which is how the model shares the channel charge between source and
-drain, and pulled the light drain node down with it. Those pull-ups are now 20 Mohm rhigh resistors,
+drain, and pulled the light drain node down with it. Those pull-ups became 20 Mohm rhigh resistors,
 which conduct at any AVDD, and the pull-up of the bias generator's start-up node (kick), which a
-200 um PMOS had pulled to -0.37 V, is a 10 Mohm one. xmgn is twice as wide, so that it still sinks
-at least twice what its pull-up gives at every corner. A copy of the stopped powerup then ran past
-the point, with no node under -50 mV outside switching edges. A reviewer who had no part in the
+200 um PMOS had pulled to -0.37 V, a 10 Mohm one. A copy of the stopped powerup then ran past the
+point, with no node under -50 mV outside switching edges. A reviewer who had no part in the
 change found that 20 Mohm on kick, with the 0.3 pF that the resistor itself carries, started the
 bias at ss_cold 11.51 us into a 10 us ramp (design review, N7); with 10 Mohm the bias bench gives:
 
@@ -899,24 +898,37 @@ bias at ss_cold 11.51 us into a 10 us ramp (design review, N7); with 10 Mohm the
 
 IB, IZ, IBS and IK are the same to their five printed digits at tt and at ss_cold.
 
-With all of these, and 20 Mohm still on kick, signoff sim startup_block at tt ran its ten runs
-through, with and without KLU, and met the four mismatch rows: the AVDD rise point 2.528 to
-2.605 V and fall point 2.430 to 2.506 V, DVDD-good rising at 0.997 to 1.021 V and falling at 0.954
-to 0.978 V. REL rose 0.08 to 0.31 us after AVDD crossed the rise point, against 2.2 us with the
-block as landed. The startup and startup_ramps benches met their rows at tt, and so did the
-powerups at tt (READY at 39.5 us against 42.5 us, residual offset at most 0.398 mV). Every
+A 20 Mohm rhigh of 6160 um carries about 0.3 pF of its own, so on a 10 us supply ramp ibsn and bbad
+followed AVDD about 3 us late, and the bias could start before they read bad. top was then not
+precharged, the detectors read good too early, and in signoff sim powerup at tt the logic-side REL
+rose at 8.01 us, with DVDD at 0.962 V, under the DVDD-good rise point of 1.012 V (10.27 us in the
+CI run of 4791e05). Both pull-ups are now 5 Mohm (1540 um, a sixteenth of the time constant), and
+their sinks xmqn and xmgn are 8u/4u (2.3 uA at tt, at least three times the pull-up at every corner), with
+xmgt and xmgg widened to 2u/1u to carry it. REL then rose at 10.07 us at tt, 12.96 us at ss_cold
+and 8.57 us at ff_hot, against 10.27, 12.87 and 8.76 us as landed, and READY at 41.5, 44.5 and
+40.5 us as before (signoff sim powerup, nominal runs). The two pull-ups take 1.3 uA from AVDD in
+operation (5 Mohm each at 3.3 V).
+
+With 20 Mohm pull-ups, signoff sim startup_block at tt ran its ten runs through, with and without
+KLU, and met the four mismatch rows. With the 5 Mohm pull-ups and 10 Mohm on kick it did so again
+(with KLU): the AVDD rise point 2.528 to 2.605 V and fall point 2.430 to 2.506 V, DVDD-good rising
+at 0.997 to 1.021 V and falling at 0.954 to 0.978 V, and REL 2.05 to 2.11 us after AVDD crossed the
+rise point (2.2 us as landed). The startup and startup_ramps benches met their rows at tt, and so
+did the 33 powerups at tt, none of which stopped (READY at 41.5 us, residual offset at most
+0.398 mV, supply current 39.97 uA against 38.88 uA in the CI run of 4791e05). Every
 mismatch draw after the bias generator's start-up moved with the change of device there, and
 signoff sim dac at tt gave a largest step of 1.056 to 1.114 times the mean on the new draws, under
 the limit of 1.3 that sample 5 of the old draws exceeded (1.316), so the row dac_step_ratio is met
 on this set of samples. The spread that gave 1.316 is still in the design (uneven DAC steps under
 mismatch, above).
 
-With 10 Mohm on kick, signoff sim powerup and startup_block at ss_cold and at ff_hot, and startup
-and startup_ramps at ss_cold, met every row and stopped no run, mismatch samples included (those
-benches run more samples at those corners than the sign-off run does). READY rose at 44.5 us at
+With 20 Mohm pull-ups and 10 Mohm on kick, signoff sim powerup and startup_block at ss_cold and at
+ff_hot, and startup and startup_ramps at ss_cold, met every row and stopped no run, mismatch samples
+included (those benches run more samples at those corners than the sign-off run does). READY rose at 44.5 us at
 ss_cold and 40.5 us at ff_hot, the residual offset stayed within 0.404 mV, and the start-up block's
 samples kept their thresholds within the limits, the closest being the AVDD fall point at 2.349 V
-and DVDD-good falling at 0.925 V, both at ff_hot.
+and DVDD-good falling at 0.925 V, both at ff_hot. After the change to 5 Mohm only the nominal
+powerups at ss_cold and ff_hot were run before the sign-off run.
 
 The core bench, which swept up and down from 25 C because no operating point was found at -40 C
 with the passives at either end of their corners, now runs at reltol 1e-5 and sweeps once from

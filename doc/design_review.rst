@@ -366,7 +366,7 @@ against the 20 Mohm resistor at both corners, and the kicker's path unchanged. T
        200 um devices of the bias generator and the start-up block) would be drawn as many devices in
        series, which brings the inner nodes back in the extraction.
      - minor, serious once the block is drawn
-     - The long PMOS pull-ups are now rhigh resistors (20 Mohm on bbad and ibsn, 10 Mohm on the
+     - The long PMOS pull-ups are now rhigh resistors (5 Mohm on bbad and ibsn, 10 Mohm on the
        bias generator's kick), drawn as meanders like the block's other resistors once it is drawn.
      - drc and lvs of startup once drawn
    * - N4
@@ -397,7 +397,9 @@ device, and kick sits under 5 mV in operation), the start-up device beating the 
 times or more at 3.6 V on either resistor corner with no state in which the bias can stick, rows
 dac_lsb_drift and vref_held_in_cal out of the change's reach (both are judged on nominal runs, the
 kicker is cut while CAL is high, and IK is unchanged), REL held low in every case that the
-specification names, and the supply current after READY changed by under 0.1 uA. The findings:
+specification names, and the supply current after READY changed by under 0.1 uA. That reading was
+of 20 Mohm pull-ups on bbad and ibsn, which a powerup at tt then showed to be too slow on a 10 us
+ramp (REL rose before DVDD was good), so they are 5 Mohm now with four times the sink. The findings:
 
 .. list-table::
    :header-rows: 1
@@ -434,5 +436,6 @@ specification names, and the supply current after READY changed by under 0.1 uA.
      - The comment on xmgn claimed three times its pull-up at 3.6 V, which holds at tt only (2.4
        times at ss, -40 C with the resistor at its low corner).
      - minor
-     - The comment now says at least twice.
+     - Both sinks are now 8u/4u against 5 Mohm pull-ups (design notes, stops at the bias npn),
+       three times the pull-up or more at every corner, and xmgt and xmgg are 2u/1u.
      - none (comment)

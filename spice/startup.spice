@@ -15,11 +15,12 @@ xq mid mid VSS VSS npn13G2 Nx=1 selft=0
 * top precharge until ibs flows
 * Top is held near avdd until the bias runs and then falls onto its value, so the detectors, which
 * settle before top can charge, read bad meanwhile instead of good.
-* The weak pull-ups here and on bbad are resistors. A pmos of 200 um or more with its gate at ground
-* drew its channel charge from the light drain node as avdd crossed its threshold, which pulled that
-* node to -0.5 v at -40 c.
-xmqn ibsn IBS VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; beats the pull-up at every corner
-xrqp VDD ibsn VSS rhigh w=0.5u l=6160u b=0 ; 20 mohm pull-up, on at any avdd
+* The pull-ups here and on bbad are resistors. A pmos of 200 um or more with its gate at ground drew
+* its channel charge from the light drain node as avdd crossed its threshold, which pulled that node
+* to -0.5 v at -40 c. They are short, since the resistor's own capacitance must let both nodes
+* follow a 10 us ramp: at 20 mohm rel rose before dvdd was good.
+xmqn ibsn IBS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 2.3 ua, at least three times the pull-up at every corner
+xrqp VDD ibsn VSS rhigh w=0.5u l=1540u b=0 ; 5 mohm pull-up, on at any avdd
 xmqi prn ibsn VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmqj prn ibsn VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmpre top prn VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -56,10 +57,10 @@ xmds dbad od VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 xmdl dbad IBS VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * bias good, also needs top and tapa up
-xmgn bbad IBS gs VSS sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as mqn, at least twice the pull-up at every corner
-xmgt gs top gs2 VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmgg gs2 tapa VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrgp VDD bbad VSS rhigh w=0.5u l=6160u b=0 ; 20 mohm
+xmgn bbad IBS gs VSS sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as mqn
+xmgt gs top gs2 VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmgg gs2 tapa VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrgp VDD bbad VSS rhigh w=0.5u l=1540u b=0 ; 5 mohm
 
 * power-on hold
 * a resistor pull-up, because below the pmos threshold (1 v at ss, -40 c) only it still conducts
