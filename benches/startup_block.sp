@@ -19,8 +19,8 @@ let hi = v(rel) gt 1.0
 let n = length(hi)
 let edges = hi[1,n-1] - hi[0,n-2]
 let held = (time[1,n-1] gt 1.02m)*(time[1,n-1] lt 2.02m)
-let rel_rises = floor(mean(edges gt 0)*(n-1) + 0.5)
-let rel_falls = floor(mean((edges lt 0)*held)*(n-1) + 0.5)
+let rel_rises = mean(edges gt 0)*(n-1)
+let rel_falls = mean((edges lt 0)*held)*(n-1)
 meas tran idd_su_ua avg i(vsu) from=1.8m to=2m
 meas tran idvdd_su_na avg i(vsud) from=1.8m to=2m
 let idd_su_ua = -idd_su_ua*1e6

@@ -12,9 +12,9 @@ vsud dvdd dvddsu 0
 * bias with its other outputs on their loads
 xbias ib iz ik ibs vdd 0 bias
 vib vibhead ib 0
-xibload vibhead vibhead vdd vdd sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xizload iz iz 0 0 sg13_hv_nmos w=216u l=12u ng=72 ad=36.72p as=37.74p pd=240.5u ps=247.2u ; the dac's diode
-rikload ik 0 105k ; 1.2 v at the keeper's 11.4 ua
+vibload vdd vibhead 1.1
+viz iz 0 0.7
+vik ik 0 1.2
 
 xsu vrefsu ibs dvddsu cal rel vddsu 0 startup
 
@@ -40,4 +40,4 @@ cyin yin 0 2f
 
 * gmin of 1e-11, 10 pA at 1 V against the 25 nA of the smallest branch, carried the ss_cold run past
 * a stop at the bias npn at 2.29 ms, where the default of 1e-12 did not.
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11 klu
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11

@@ -687,9 +687,10 @@ checks ended 71.1 minutes after they began, against 69.0 for the runs spread eve
 cores. The eight DAC count samples of dac_step_ratio and the comparator bench, named late among the
 project's own rows, started last and set the end. A replay of those durations on eight cores, in
 the order in which signoff queues them, gave 71.1 minutes as run and 69.7 minutes with the rows of
-the DAC count and the comparator bench moved up after those of powerup_slow, so they now stand
-there in signoff/bgr.toml. The KLU of the start-up block's bench takes about 5 more minutes of one
-core off, but its eight samples at tt now run to the end where four of them stopped early.
+the DAC count and the comparator bench moved up after those of powerup_slow. That order was in
+signoff/bgr.toml for the second attempt at the stop at the bias npn, and went back with it (below). The KLU of the start-up block's bench takes about 5 more minutes of one
+core off, but with the second attempt its eight samples at tt ran to the end where four of them
+stopped early.
 
 Stops at the bias npn
 ---------------------
@@ -825,7 +826,8 @@ the changed block, at tt
 was the same as without KLU to 1 uV, and so did the eight samples at ss_cold and at ff_hot (runs of
 the bench with samples at those corners, made only for this). Its nominal run at tt took 260 s with
 KLU against 290 s without, side by side, a saving of under a minute of CI. It went into the shared
-setup of both benches later, once startup_ramps had been run with it (run time). In the DAC count every
+setup of both benches in the second attempt, once startup_ramps had been run with it (run time),
+and went back with that attempt. In the DAC count every
 one of its 17 runs went through, and the nominal runs at the three corners and three temperatures gave the same step and range to 0.1 uV,
 but samples 5, 7 and 8 at tt moved by 0.6 to 1.1 % in their largest step (sample 5 from 1.316 to
 1.326 times the mean step, against the limit of 1.3 of the pending row dac_step_ratio). That is more
@@ -854,7 +856,7 @@ those points once its steps were under the tolerance, tens of millivolts from th
 reltol at 1e-5 both sweeps of that fault build gave 1.18675 V at 20 C, and every point agreed with
 the sweeps on the start-up block of before to 0.1 uV. A sweep of the design at tt took the same 35 s
 either way (the fault build's took 27 s against 68 s), and at reltol 1e-4 that sweep too was 47 uV
-off at 95 C. The held-code sweep (benches/tc_sweep.sp) now runs at reltol 1e-5.
+off at 95 C. The second attempt ran the held-code sweep (benches/tc_sweep.sp) at reltol 1e-5.
 
 The start-up block changes then went back in, with the reviewer's proposals N2, N4 and N6 (a 0.5u/4u
 REL load, the DAC's diode and 105 kohm as the bench loads of IZ and IK, and rounded edge counts in
@@ -863,7 +865,7 @@ The instrumented build showed the first failing iterations at YB of the level sh
 REL to DVDD (lvldn), which swung between 0.64 and 0.94 V from one iteration to the next, with REL at
 1.45 V. The 0.5 uA load charged the 0.3 pF that REL carries from its 20 Mohm resistor at 1.7 V/us,
 so the shifter's keeper loop sat near its trip point for about a microsecond. A copy of that run
-went through with a load of 1, 2 or 4 uA. The load is now 2u/4u (2 uA), which only flows while
+went through with a load of 1, 2 or 4 uA. The load became 2u/4u (2 uA), which only flows while
 a pull-down holds REL low.
 
 With xtrtol 7, two powerups at tt, -40 C, stopped 2.24 us into the supply ramp, with AVDD at
@@ -902,8 +904,8 @@ A 20 Mohm rhigh of 6160 um carries about 0.3 pF of its own, so on a 10 us supply
 followed AVDD about 3 us late, and the bias could start before they read bad. top was then not
 precharged, the detectors read good too early, and in signoff sim powerup at tt the logic-side REL
 rose at 8.01 us, with DVDD at 0.962 V, under the DVDD-good rise point of 1.012 V (10.27 us in the
-CI run of 4791e05). Both pull-ups are now 5 Mohm (1540 um, a sixteenth of the time constant), and
-their sinks xmqn and xmgn are 8u/4u (2.3 uA at tt, at least three times the pull-up at every corner), with
+CI run of 4791e05). Both pull-ups became 5 Mohm (1540 um, a sixteenth of the time constant), and
+their sinks xmqn and xmgn 8u/4u (2.3 uA at tt, at least three times the pull-up at every corner), with
 xmgt and xmgg widened to 2u/1u to carry it. REL then rose at 10.07 us at tt, 12.96 us at ss_cold
 and 8.57 us at ff_hot, against 10.27, 12.87 and 8.76 us as landed, and READY at 41.5, 44.5 and
 40.5 us as before (signoff sim powerup, nominal runs). The two pull-ups take 1.3 uA from AVDD in
@@ -931,7 +933,7 @@ and DVDD-good falling at 0.925 V, both at ff_hot. After the change to 5 Mohm onl
 powerups at ss_cold and ff_hot were run before the sign-off run.
 
 The core bench, which swept up and down from 25 C because no operating point was found at -40 C
-with the passives at either end of their corners, now runs at reltol 1e-5 and sweeps once from
+with the passives at either end of their corners, ran in the second attempt at reltol 1e-5 and swept once from
 -40 C. At ss_passives_bcs a copy at reltol 1e-4 with ngspice's optran settled at 1.0962 V at
 -40 C instead. The changed bench (signoff sim core, at the three corners and the six crossings of
 make crossings) found every operating point from -40 C, with VREF at mid-scale 1.1985 to 1.2131 V.
@@ -946,6 +948,23 @@ through, and the nominal powerup at tt took 114 s with xtrtol 7 and 20 ns, 124 s
 -40 C, sample 4 at 2.437 us in the ramp and sample 8 at 21.0 us in the search, so xtrtol stays out
 of the powerups and their steps stay at 50 ns. The nodes that float below a threshold's worth of
 AVDD (the DAC's inner nodes, the level shifters) are the next place to look.
+
+These changes were the second attempt at the stop through the circuit (commits 81257b9 and
+a58951d). The .ci/run of a58951d on a clean clone, with nothing else on the machine, failed. The
+spec checks of signoff/bgr.toml took 4477 s and met 44 of 47 items, the four mismatch rows of the
+start-up block and dac_step_ratio among them, but three runs gave no value:
+
+- the powerup at ff_hot, -40 C, sample 5 (offset_residual), which stopped at 9.41 us with 'Timestep
+  too small' at the bias npn, without xtrtol, on the new mismatch draws;
+- the model bench at ff_hot (model_match and residual_offset_model), where the op-amp's held sweep
+  at code 33 ran away to X - Y of -240.5 V, so the servo did not hold the output.
+
+With residual_offset_model failing on the design itself, the DAC fault could catch nothing. There
+was no time left in that session to find either cause, so every circuit, bench and configuration
+change of the attempt was taken back, and the design is that of commit 4791e05 again, with its
+pending list. The findings above stand. The model bench's op-amp sweep includes the bias generator,
+whose start-up pull-up the attempt had changed. Neither failure has been looked at yet, and both are
+where the next attempt starts.
 
 Operating points of the model's block runs
 ------------------------------------------

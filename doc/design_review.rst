@@ -322,18 +322,11 @@ yet. The one below is taken up here.
        devices in weak inversion (inner nodes of series stacks in the start-up block) and a retry
        that restarts from the failed iterate; the npn is only the last device to report a limited
        step. A first attempt at the circuit (the bias-good pull-up as one device, REL as a NOR
-       against a current-source load, a weaker kon driver) was taken back when a fault build of the
-       model bench found a second operating point, which turned out to be a false convergence of
-       the held-code sweep at reltol 1e-4 (now 1e-5). The second attempt keeps those changes, gives
-       REL a 2 uA load so that it no longer holds lvldn's keeper loop near its trip point, and
-       replaces the long PMOS pull-ups with their gates at ground (bbad, ibsn, the bias generator's
-       kick), which pulled their drains to -0.5 V, by rhigh resistors (design notes, stops at the
-       bias npn). The start-up block's bench now runs through with KLU. Powerups with xtrtol 7
-       still stop at -40 C early in the supply ramp, at the DAC's inner nodes, so xtrtol is not
-       back, and KLU stays out of the DAC count.
+       against a current-source load, a weaker kon driver) ran the eight samples through, but was
+       taken back when a fault build of the model bench then found a second operating point
+       (design notes, stops at the bias npn). Not mended; xtrtol and KLU are not back.
      - rows avdd_monitor_rise_mismatch, avdd_monitor_fall_mismatch, dvdd_good_rise_mismatch and
-       dvdd_good_fall_mismatch (startup_block at tt, eight samples), now met; pending row layout
-       for xtrtol
+       dvdd_good_fall_mismatch (startup_block at tt, eight samples)
 
 The first attempt at N1 (commit 6263023, since taken back) was read against the specification by a
 reviewer who had no part in it, by hand calculation and without simulation (the start-up block, the
@@ -357,49 +350,46 @@ against the 20 Mohm resistor at both corners, and the kicker's path unchanged. T
        at REL's edges steps pb by about 45 mV and top's current by about 17 % for about 0.2 us, by
        hand estimate, and pb's capacitance grows by half.
      - minor
-     - The load is now 2u/4u, a quarter of the gate, at four times the W/L (2 uA), which the
-       second attempt needed for REL's edge (N1). The second reading found that REL's edges
-       couple onto pb in the direction that holds REL's new state.
+     - Not mended yet. Proposed: 0.5u/4u for the load (the same W/L at a sixteenth of the gate), or
+       a diode of its own, as the kicker has.
      - rows avdd_monitor_fall, dvdd_good_fall and rel_steady
    * - N3
      - The kit's HV PMOS cell draws at most 10 um of length, so the 0.5u/480u pull-up (like the
        200 um devices of the bias generator and the start-up block) would be drawn as many devices in
        series, which brings the inner nodes back in the extraction.
      - minor, serious once the block is drawn
-     - The long PMOS pull-ups are now rhigh resistors (5 Mohm on bbad and ibsn, 10 Mohm on the
-       bias generator's kick), drawn as meanders like the block's other resistors once it is drawn.
+     - Not mended. The block is not drawn yet. A hand-drawn gate that LVS reads as one device, or
+       another pull-up, is needed before it is.
      - drc and lvs of startup once drawn
    * - N4
      - The start-up benches load IZ with a 2u/4u NMOS diode where the DAC has a 216u/12u one, which
        leaves IZ 0.2 to 0.3 V high, and IK with 120 kohm, which gives 1.37 V at 11.4 uA where VREF is
        1.2 V.
      - minor
-     - Mended as proposed.
+     - Not mended yet. Proposed: the DAC's diode for IZ and 105 kohm for IK.
      - benches startup_block and startup_ramps
    * - N5
      - Two comments of the change were wrong: the stack's inner nodes floated when one of its devices
        was off, and the weaker kon driver still switches kon in 10 to 30 ns, since ok's slew sets
        the edge.
      - minor
-     - Both comments were corrected, and came back with the change.
+     - Both comments were corrected, and went with the change when it was taken back.
      - none (comments)
    * - N6
      - The start-up block's bench still counts REL's edges as a mean times a count, as startup_ramps
        did. Those counts are printed, not judged.
      - minor
-     - Mended: both counts are rounded.
+     - Not mended yet.
      - bench startup_block (rel_rises, rel_falls)
 
-The second attempt at N1 was read against the specification by another reviewer who had no part in
-it, by hand calculation and with the bias bench at ss_cold and ff_hot (before the 10 Mohm change of
-N7). The reviewer found IZ and IK untouched (the pull-up's current flows only through the start-up
-device, and kick sits under 5 mV in operation), the start-up device beating the resistor by eight
-times or more at 3.6 V on either resistor corner with no state in which the bias can stick, rows
-dac_lsb_drift and vref_held_in_cal out of the change's reach (both are judged on nominal runs, the
-kicker is cut while CAL is high, and IK is unchanged), REL held low in every case that the
-specification names, and the supply current after READY changed by under 0.1 uA. That reading was
-of 20 Mohm pull-ups on bbad and ibsn, which a powerup at tt then showed to be too slow on a 10 us
-ramp (REL rose before DVDD was good), so they are 5 Mohm now with four times the sink. The findings:
+A second attempt at N1 (commits 81257b9 and a58951d, since taken back) kept the first attempt's REL
+gate with a 2 uA load, replaced the long PMOS pull-ups of bbad, ibsn and the bias generator's kick
+by rhigh resistors, and took up N2, N4 and N6 (design notes, stops at the bias npn). Another
+reviewer who had no part in it read it against the specification, by hand and with the bias bench
+at ss_cold and ff_hot, and found IZ and IK untouched, no state in which the bias can stick, rows
+dac_lsb_drift and vref_held_in_cal out of the change's reach, and REL held low in every case that
+the specification names. Its findings, which that attempt took up before its .ci/run failed on two
+other cases:
 
 .. list-table::
    :header-rows: 1
@@ -412,30 +402,24 @@ ramp (REL rose before DVDD was good), so they are 5 Mohm now with four times the
      - Covered by
    * - N7
      - 20 Mohm on kick carries about 0.3 pF of its own, which started the bias at ss_cold 11.51 us
-       into a 10 us AVDD ramp, against 9.56 us with the PMOS it replaced.
+       into a 10 us AVDD ramp, against 9.56 us with the PMOS that it replaced.
      - serious
-     - 10 Mohm (half the length, a quarter of the time constant): the bias starts at 7.95 us at
-       ss_cold and 5.42 us at tt, and the pull-up gives at most a quarter of what the start-up
-       device sinks.
+     - 10 Mohm, which started it at 7.95 us. Taken back with the attempt.
      - bias bench (start_10us_us), row ready_time at ss_cold
    * - N8
-     - The change had been run at tt only, and REL's load follows IBS (about 1.4 uA at ss_cold and
-       2.9 uA at ff_hot).
+     - The attempt had been run at tt only, while REL's load follows IBS.
      - serious
-     - The powerup and start-up block benches were run at ss_cold and ff_hot before landing
-       (design notes, stops at the bias npn).
-     - rows rel_low_avdd_ramp, rel_low_mid_ramps, rel_once_mid_ramps, rel_steady, rel_low_at_2v3
+     - The powerup and start-up block benches were run at ss_cold and ff_hot and met their rows.
+     - rows rel_low_avdd_ramp, rel_low_mid_ramps, rel_once_mid_ramps, rel_steady
    * - N9
      - Every mismatch draw after the bias generator's start-up moved, so the pending entry of
-       dac_step_ratio no longer described the design.
+       dac_step_ratio no longer described that design.
      - minor
-     - signoff sim dac at tt was run again (1.056 to 1.114 times the mean step) and the entry
-       removed.
+     - signoff sim dac at tt was run again (1.056 to 1.114 times the mean step). Taken back with the
+       attempt.
      - row dac_step_ratio
    * - N10
-     - The comment on xmgn claimed three times its pull-up at 3.6 V, which holds at tt only (2.4
-       times at ss, -40 C with the resistor at its low corner).
+     - The comment on xmgn claimed three times its pull-up at 3.6 V, which held at tt only.
      - minor
-     - Both sinks are now 8u/4u against 5 Mohm pull-ups (design notes, stops at the bias npn),
-       three times the pull-up or more at every corner, and xmgt and xmgg are 2u/1u.
+     - The sinks became 8u/4u against 5 Mohm. Taken back with the attempt.
      - none (comment)

@@ -21,7 +21,7 @@ c_wire_cp vcp VSS 3f
 c_wire_cn vcn VSS 3f
 
 * start-up
-xrs3 VDD kick VSS rhigh w=0.5u l=3080u b=0 ; 10 mohm, a long pmos here pulled kick negative as avdd rose
+xms3 kick VSS VDD VDD sg13_hv_pmos w=0.5u l=200u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u ; weak pull-up, 0.2 ua
 xms2 kick ngate VSS VSS sg13_hv_nmos w=80u l=2u ng=4 ad=12p as=18p pd=81.2u ps=121.8u ; twice mn1, beats pull-up
 xms1 pgate kick VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; pulls pmos gates down
 xms4 vcp kick VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u ; opens the cascodes, whose gate bias is off in the zero state

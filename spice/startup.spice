@@ -15,12 +15,8 @@ xq mid mid VSS VSS npn13G2 Nx=1 selft=0
 * top precharge until ibs flows
 * Top is held near avdd until the bias runs and then falls onto its value, so the detectors, which
 * settle before top can charge, read bad meanwhile instead of good.
-* The pull-ups here and on bbad are resistors. A pmos of 200 um or more with its gate at ground drew
-* its channel charge from the light drain node as avdd crossed its threshold, which pulled that node
-* to -0.5 v at -40 c. They are short, since the resistor's own capacitance must let both nodes
-* follow a 10 us ramp: at 20 mohm rel rose before dvdd was good.
-xmqn ibsn IBS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 2.3 ua, at least three times the pull-up at every corner
-xrqp VDD ibsn VSS rhigh w=0.5u l=1540u b=0 ; 5 mohm pull-up, on at any avdd
+xmqn ibsn IBS VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; beats the pull-up at every corner
+xmqp ibsn VSS VDD VDD sg13_hv_pmos w=0.5u l=200u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-up, still on near 1.3 v of avdd
 xmqi prn ibsn VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmqj prn ibsn VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmpre top prn VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -56,21 +52,25 @@ xmdlo od gd VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 xmds dbad od VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmdl dbad IBS VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* bias good, also needs top and tapa up
-xmgn bbad IBS gs VSS sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as mqn
-xmgt gs top gs2 VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmgg gs2 tapa VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrgp VDD bbad VSS rhigh w=0.5u l=1540u b=0 ; 5 mohm
+* bias good, also needs top up and avdd above a pmos threshold
+xmgn bbad IBS gs VSS sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; half of ibs against the pull-up
+xmgt gs top gs2 VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmgg gs2 tapa VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmgp1 bbad VSS g1 VDD sg13_hv_pmos w=0.5u l=120u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; four long in series, 0.1 ua at 3 v
+xmgp2 g1 VSS g2 VDD sg13_hv_pmos w=0.5u l=120u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmgp3 g2 VSS g3 VDD sg13_hv_pmos w=0.5u l=120u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmgp4 g3 VSS VDD VDD sg13_hv_pmos w=0.5u l=120u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * power-on hold
 * a resistor pull-up, because below the pmos threshold (1 v at ss, -40 c) only it still conducts
 xrpor VDD por VSS rhigh w=0.5u l=3080u b=0 ; 10 mohm
 xmpor por tapa VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; lets go near 1.2 v of avdd at tt
 
-* rel, nor of the four against a current-source load
-* The load is a copy of pb, so it is off until ibs flows, and any one pull-down beats it. A stack of four
-* pmos had inner nodes that floated whenever one of its devices was off.
-xmr0 REL pb VDD VDD sg13_hv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2 ua, rel then rises in about 0.2 us on the 0.3 pf of rrel
+* rel, nor of the four
+xmr0 r0 por VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmr1 r1 abad r0 VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmr2 r2 dbad r1 VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmr3 REL bbad r2 VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmr7 REL por VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmr4 REL abad VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmr5 REL dbad VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -83,7 +83,7 @@ xmkp ok vkick tk VSS sg13_hv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 xmkn gk VREF tk VSS sg13_hv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmkld gk gk VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmklo ok gk VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmks kon ok VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak, kon drives only the pass gate
+xmks kon ok VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmkl kon IBS VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * kicker
