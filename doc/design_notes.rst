@@ -950,8 +950,11 @@ of the powerups and their steps stay at 50 ns. The nodes that float below a thre
 AVDD (the DAC's inner nodes, the level shifters) are the next place to look.
 
 These changes were the second attempt at the stop through the circuit (commits 81257b9 and
-a58951d). The .ci/run of a58951d on a clean clone, with nothing else on the machine, failed. The
-spec checks of signoff/bgr.toml took 4477 s and met 44 of 47 items, the four mismatch rows of the
+a58951d). The .ci/run of a58951d on a clean clone, with nothing else on the machine, took 80.9
+minutes (4851 s) and exited 1 (bgr failed, bgr_loop open, bgr_core, ota_pair and trim_dac passed).
+The spec checks of signoff/bgr.toml took 4477 s, against 4267 s in the run of 4791e05 with the
+start-up block's stopped samples ending early and the rows in their old order, and met 44 of 47
+items, the four mismatch rows of the
 start-up block and dac_step_ratio among them, but three runs gave no value:
 
 - the powerup at ff_hot, -40 C, sample 5 (offset_residual), which stopped at 9.41 us with 'Timestep
