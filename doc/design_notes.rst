@@ -688,9 +688,9 @@ cores. The eight DAC count samples of dac_step_ratio and the comparator bench, n
 project's own rows, started last and set the end. A replay of those durations on eight cores, in
 the order in which signoff queues them, gave 71.1 minutes as run and 69.7 minutes with the rows of
 the DAC count and the comparator bench moved up after those of powerup_slow. That order was in
-signoff/bgr.toml for the second attempt at the stop at the bias npn, and went back with it (below). The KLU of the start-up block's bench takes about 5 more minutes of one
-core off, but with the second attempt its eight samples at tt ran to the end where four of them
-stopped early.
+signoff/bgr.toml for the second attempt at the stop at the bias npn, and went back with it (below).
+KLU in the start-up block's bench took about 5 more minutes of one core off in that attempt, but
+its eight samples at tt then ran to the end where four of them had stopped early.
 
 Stops at the bias npn
 ---------------------
