@@ -905,8 +905,8 @@ followed AVDD about 3 us late, and the bias could start before they read bad. to
 precharged, the detectors read good too early, and in signoff sim powerup at tt the logic-side REL
 rose at 8.01 us, with DVDD at 0.962 V, under the DVDD-good rise point of 1.012 V (10.27 us in the
 CI run of 4791e05). Both pull-ups became 5 Mohm (1540 um, a sixteenth of the time constant), and
-their sinks xmqn and xmgn 8u/4u (2.3 uA at tt, at least three times the pull-up at every corner), with
-xmgt and xmgg widened to 2u/1u to carry it. REL then rose at 10.07 us at tt, 12.96 us at ss_cold
+their sinks xmqn and xmgn 8u/4u (2.3 uA at tt, at least three times the pull-up at every corner),
+with xmgt and xmgg widened to 2u/1u to carry it. REL then rose at 10.07 us at tt, 12.96 us at ss_cold
 and 8.57 us at ff_hot, against 10.27, 12.87 and 8.76 us as landed, and READY at 41.5, 44.5 and
 40.5 us as before (signoff sim powerup, nominal runs). The two pull-ups take 1.3 uA from AVDD in
 operation (5 Mohm each at 3.3 V).
@@ -925,16 +925,16 @@ on this set of samples. The spread that gave 1.316 is still in the design (uneve
 mismatch, above).
 
 With 20 Mohm pull-ups and 10 Mohm on kick, signoff sim powerup and startup_block at ss_cold and at
-ff_hot, and startup and startup_ramps at ss_cold, met every row and stopped no run, mismatch samples
-included (those benches run more samples at those corners than the sign-off run does). READY rose at 44.5 us at
-ss_cold and 40.5 us at ff_hot, the residual offset stayed within 0.404 mV, and the start-up block's
+ff_hot, and startup and startup_ramps at ss_cold, met every row and stopped no run, mismatch
+samples included (those benches run more samples at those corners than the sign-off run does).
+READY rose at 44.5 us at ss_cold and 40.5 us at ff_hot, the residual offset stayed within 0.404 mV, and the start-up block's
 samples kept their thresholds within the limits, the closest being the AVDD fall point at 2.349 V
 and DVDD-good falling at 0.925 V, both at ff_hot. After the change to 5 Mohm only the nominal
 powerups at ss_cold and ff_hot were run before the sign-off run.
 
 The core bench, which swept up and down from 25 C because no operating point was found at -40 C
-with the passives at either end of their corners, ran in the second attempt at reltol 1e-5 and swept once from
--40 C. At ss_passives_bcs a copy at reltol 1e-4 with ngspice's optran settled at 1.0962 V at
+with the passives at either end of their corners, ran in the second attempt at reltol 1e-5 and
+swept once from -40 C. At ss_passives_bcs a copy at reltol 1e-4 with ngspice's optran settled at 1.0962 V at
 -40 C instead. The changed bench (signoff sim core, at the three corners and the six crossings of
 make crossings) found every operating point from -40 C, with VREF at mid-scale 1.1985 to 1.2131 V.
 
@@ -953,9 +953,9 @@ These changes were the second attempt at the stop through the circuit (commits 8
 a58951d). The .ci/run of a58951d on a clean clone, with nothing else on the machine, took 80.9
 minutes (4851 s) and exited 1 (bgr failed, bgr_loop open, bgr_core, ota_pair and trim_dac passed).
 The spec checks of signoff/bgr.toml took 4477 s, against 4267 s in the run of 4791e05 with the
-start-up block's stopped samples ending early and the rows in their old order, and met 44 of 47
-items, the four mismatch rows of the
-start-up block and dac_step_ratio among them, but three runs gave no value:
+start-up block's stopped samples ending early and the rows in their old order. They met 44 of 47
+items, the four mismatch rows of the start-up block and dac_step_ratio among them, but two runs gave
+no value, which left three items without a figure:
 
 - the powerup at ff_hot, -40 C, sample 5 (offset_residual), which stopped at 9.41 us with 'Timestep
   too small' at the bias npn, without xtrtol, on the new mismatch draws;
