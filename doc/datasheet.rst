@@ -48,7 +48,8 @@ EQ and STB join bgr_ana to bgr_cal and are connected to nothing else.
      - bgr_ana
      - output
      - AVDD
-     - Reference output, 1.2 V. Valid while READY is high.
+     - Reference output, 1.2 V. Valid while READY is high, unless VREF has been pulled down from
+       outside since READY rose (section Load on VREF).
    * - REL
      - bgr_ana to bgr_cal
      - output
@@ -91,7 +92,8 @@ EQ and STB join bgr_ana to bgr_cal and are connected to nothing else.
      - bgr_cal
      - output
      - DVDD
-     - High once the calibrated loop has closed and settled. VREF is valid while READY is high.
+     - High once the calibrated loop has closed and settled. VREF is valid while READY is high,
+       unless VREF has been pulled down from outside since READY rose (section Load on VREF).
 
 Operating conditions
 --------------------
@@ -613,6 +615,9 @@ Every bench loads VREF with 10 pF to ground and draws no dc current from it, and
 hold for that load. VREF is meant to drive high-impedance inputs. A dc load current, a resistive
 load and other capacitances were not simulated. Note that the output switch is open while CAL is
 high, so a load current would discharge the VREF node during the search.
+
+VREF must not be pulled down from outside after READY. A short of VREF to ground after READY
+fails: at ss_cold and on most mismatch samples at tt, VREF stays near ground and READY stays high.
 
 Calibration logic
 -----------------

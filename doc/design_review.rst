@@ -303,7 +303,7 @@ Review of the landing that drew the core
 A review of the landing that drew bgr_core, ota_pair and trim_dac read every block and ran the
 start-up block, the powerups and the comparator bench on copies of their run folders. Its findings
 on VREF through mode changes, recovery, supply dips, the clock range and TC margin are not taken up
-yet. The one below is taken up here.
+yet. N1 below is taken up here.
 
 .. list-table::
    :header-rows: 1
@@ -327,6 +327,12 @@ yet. The one below is taken up here.
        (design notes, stops at the bias npn). Not mended; xtrtol and KLU are not back.
      - rows avdd_monitor_rise_mismatch, avdd_monitor_fall_mismatch, dvdd_good_rise_mismatch and
        dvdd_good_fall_mismatch (startup_block at tt, eight samples)
+   * - N11
+     - Later runs pulling VREF to ground for 1 us after READY left it near ground with READY high,
+       at ss_cold and on most mismatch samples at tt.
+     - serious
+     - Not mended. Forbidden in the datasheet (Load on VREF).
+     - none (datasheet)
 
 The first attempt at N1 (commit 6263023, since taken back) was read against the specification by a
 reviewer who had no part in it, by hand calculation and without simulation (the start-up block, the
