@@ -692,6 +692,15 @@ signoff/bgr.toml for the second attempt at the stop at the bias npn, and went ba
 KLU in the start-up block's bench took about 5 more minutes of one core off in that attempt, but
 its eight samples at tt then ran to the end where four of them had stopped early.
 
+The .ci/run of commit 44fd2f3, whose circuits, benches and sign-off configurations are those of
+4791e05 and which changed only the datasheet and the design review, took 113.6 minutes (6815 s) on a
+clean clone with nothing else of that session running, and exited 0 (bgr and bgr_loop open, every
+failure on the pending list; bgr_core, ota_pair and trim_dac passed). Its spec checks of
+signoff/bgr.toml took 6262 s, against 4267 s in the run of 4791e05 and 4477 s in that of a58951d
+(below). That is over the 75 minutes that CI is held to and 6.4 minutes under the 120 that it
+allows. The cause of the slower run was not measured. The machine reported an Intel Xeon at 2.00
+GHz.
+
 Stops at the bias npn
 ---------------------
 
