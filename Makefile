@@ -116,11 +116,20 @@ model-records:
 plots: logic
 	$(PYTHON) doc/plots.py
 
+# The configurations run side by side. Those of the drawn blocks are short and use few cores at a time,
+# and run after signoff/bgr.toml they added about six minutes. Each one's output is printed when all end.
 test: all unit own-rules
-	@status=0; \
+	@status=0; mkdir -p build/test; \
 	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); rm -f build/test/$$name.status; \
+	  echo "== signoff run $$config started"; \
+	  ( $(SIGNOFF) run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/test/$$name.log; \
+	  [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || { echo "== signoff run $$config exited with status $$(cat build/test/$$name.status 2>/dev/null || echo unknown)"; status=1; }; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -15,7 +15,8 @@ trim dac steps in closed loop, every code
 save vref dvdd xloop.x xloop.y xloop.voa inn_track inn_servo
 
 * closed loop, every code, sampled at the end of its microsecond
-tran 10n 98u
+* Steps of at most 20 ns: with 10 ns a run took a fifth longer, and the largest step moved by 2.4 uV at most.
+tran 10n 98u 0 20n
 let offset = vector(64)
 let k = 0
 while k < 64

@@ -1,4 +1,4 @@
-start-up block with the bias, avdd and dvdd thresholds, rel, kicker and supply current
+start-up block with the bias: avdd and dvdd thresholds, rel and supply current
 
 .include $ROOT/benches/startup_setup.spice
 
@@ -37,16 +37,6 @@ echo "rel_falls = $&rel_falls"
 echo "idd_su_ua = $&idd_su_ua"
 echo "idvdd_su_na = $&idvdd_su_na"
 
-* avdd held at 2.3 v
-alterparam avset=2.3
-alterparam alset=2.3
-reset
-tran 1u 2m 0 0.2u
-let rel_low_v = vecmax(v(y)*(time gt 10u))
-let rel_low_ana_v = vecmax(v(rel)*(time gt 20u))
-echo "rel_low_v = $&rel_low_v"
-echo "rel_low_ana_v = $&rel_low_ana_v"
-
 * avdd ramp of 10 us, dvdd present
 * The 60 us runs take steps of at most 20 ns: with 5 ns they cost 44 % more and gave the same rows.
 alterparam tup=10u
@@ -75,46 +65,6 @@ echo "dvdd_rise_v = $&dvdd_rise_v"
 echo "dvdd_fall_v = $&dvdd_fall_v"
 let dvdd_hyst_mv = (dvdd_rise_v - dvdd_fall_v)*1000
 echo "dvdd_hyst_mv = $&dvdd_hyst_mv"
-
-* kicker against the core from zero, vref source at 0 v and 1.2 v, cal low and high
-alterparam td0=0
-alterparam td1=1u
-alterparam td2=1
-alterparam td3=2
-alterparam dvset=0
-alterparam tav0=0
-alterparam vsrc=0
-alterparam rsrc=100k
-reset
-tran 10n 60u 0 20n
-let kick_ua = i(vkick)[length(time)-1]*1e6
-let vref_kick_v = v(vref)[length(time)-1]
-echo "kick_ua = $&kick_ua"
-echo "vref_kick_v = $&vref_kick_v"
-alterparam vsrc=1.2
-reset
-tran 10n 60u 0 20n
-let kick_src12_ua = i(vkick)[length(time)-1]*1e6
-let vref_src12_v = v(vref)[length(time)-1]
-echo "kick_src12_ua = $&kick_src12_ua"
-echo "vref_src12_v = $&vref_src12_v"
-
-* vref held at 1.2 v, so the kicker must be off
-alterparam vsrc=1.2
-alterparam rsrc=1k
-reset
-tran 10n 60u 0 20n
-let vref_held_v = v(vref)[length(time)-1]
-let kick_off_na = i(vkick)[length(time)-1]*1e9
-echo "vref_held_v = $&vref_held_v"
-echo "kick_off_na = $&kick_off_na"
-alterparam vsrc=0.6
-alterparam rsrc=100k
-alterparam calhi=1
-reset
-tran 10n 60u 0 20n
-let kick_cal_na = i(vkick)[length(time)-1]*1e9
-echo "kick_cal_na = $&kick_cal_na"
 .endc
 
 .end

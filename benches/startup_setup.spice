@@ -18,11 +18,11 @@ vik ik 0 1.2
 
 xsu vrefsu ibs dvddsu cal rel vddsu 0 startup
 
-* vref node, core and 10 pf, driven through rsrc
-* The default source holds vref near 1.2 v, as the closed loop does after start-up, so the kicker is off
-* while the thresholds and the supply current are measured.
+* vref node and 10 pf, driven through rsrc
+* The default source holds vref at 1.2 v, as the closed loop does after start-up, so the kicker is off
+* while the thresholds and the supply current are measured. The core is left out: with vref held it only
+* loads the source, and its 216 npn units took two thirds of each run. benches/startup_kick.sp adds it.
 vkick vrefsu vref 0
-xcore vref corex corey 0 bgr_core
 cvref vref 0 10p
 rvref vref vsrcn {rsrc}
 vvref vsrcn 0 dc {vsrc} pwl(0 0 {tsrc} {vsrc})

@@ -443,10 +443,9 @@ carried in run E is that of the level shifters and the kit buffers at the logic'
 
 The AVDD monitor's hysteresis is 92 to 100 mV and the DVDD-good detector's 38 to 45 mV over the
 corners, and with AVDD at 3.6 V at ss_cold DVDD-good rose at 1.027 V and fell at 0.980 V (run K). On
-mismatch samples at tt the start-up block's thresholds lay within their limits on the four samples
-that ran (run L), with AVDD rising at 2.547 to 2.600 V and falling at 2.448 to 2.500 V, and DVDD-good
-rising at 0.999 to 1.016 V and falling at 0.956 to 0.973 V. The other four samples stopped in
-simulation (section Open items).
+the eight mismatch samples at tt the start-up block's thresholds lay within their limits (run L),
+with AVDD rising at 2.519 to 2.600 V and falling at 2.421 to 2.500 V, and DVDD-good rising at 0.989
+to 1.016 V and falling at 0.947 to 0.973 V.
 
 Runs
 ~~~~
@@ -507,8 +506,8 @@ E to I (README, Results).
      - signoff sim startup_block at tt, ss_cold and ff_hot on commit 9adffcc
      - schematic
    * - L
-     - signoff sim startup_block at tt with 8 samples, on the commit that put the keeper on VREF
-       (72a8303)
+     - signoff sim startup_block at tt with 8 samples, on the commit that took the core out of the
+       start-up block's bench
      - schematic
 
 Typical characteristics
@@ -748,8 +747,6 @@ The following are not met or not yet judged, and each stands on the sign-off's p
 - The largest DAC step reached 1.316 times the mean step on one of 8 samples at 27 C, against a
   limit of 1.3 (row dac_step_ratio, in the CI run of commit 72a8303). The nominal runs at tt gave
   1.06 to 1.07 (run I).
-- In the start-up block's bench, 4 of the 8 mismatch samples at tt stopped with 'Timestep too small'
-  at the bias generator's npn, so the four mismatch rows of the supply thresholds are open (run L).
 - PSRR and phase margin on the extracted loop are open while six of the blocks are simulated from
   their schematics (run D).
 - Every whole-circuit bench simulates the schematics of the drawn blocks.

@@ -701,6 +701,41 @@ signoff/bgr.toml took 6262 s, against 4267 s in the run of 4791e05 and 4477 s in
 allows. The cause of the slower run was not measured. The machine reported an Intel Xeon at 2.00
 GHz.
 
+The CI run of commit 1a80a14, the datasheet change above and its minutes, did not finish within
+the 7200 s that CI allows. On this machine a powerup at tt alone then took 272 s for 43,457
+iterations, 215 s of them loading the devices, where the runs recorded above took 98 to 151 s with
+eight side by side. In the .ci/run of 44fd2f3 the runs of signoff/bgr.toml took about 800 minutes
+of one core (powerup 346, tc 130, DAC count 118, start-up block 93), and eight of them ran at every
+moment until the last five minutes, so only less work could shorten it.
+
+The start-up block's bench carried the core on VREF, and its 216 npn units took two thirds of each
+run, although in the threshold runs VREF is held at 1.2 V by the bench's 1 kohm source and the core
+only loads it. The core is now left out of benches/startup_setup.spice. The runs that need it, the
+2 ms with AVDD held at 2.3 V and the four kicker runs, whose figures no row judges, moved to the
+design bench startup_kick (signoff sim only). A nominal run at tt then took 56 s alone, against
+174 s with the core, and gave the same thresholds to the last printed digit. In signoff sim
+startup_block at tt the ten runs took 66 to 76 s each, against 372 to 513 s in the CI run of
+44fd2f3, and samples 1, 2, 5 and 6, which had stopped at the bias npn, ran through, so all eight
+met the four mismatch rows (AVDD rising at 2.519 to 2.600 V and falling at 2.421 to 2.500 V, DVDD
+good rising at 0.989 to 1.016 V and falling at 0.947 to 0.973 V). The nominal runs at ss_cold and
+ff_hot and the run at 3.6 V gave the figures of that CI run. signoff sim at those corners also ran
+samples that no row takes, and sample 4 at ss_cold (26.7 us) and sample 1 at ff_hot (0.707 ms)
+stopped. startup_ramps, on the same bench circuit, met its rows at the three corners.
+
+ngspice's default reltol of 1e-3 was tried in the powerups. The 33 runs at tt gave the same code,
+residual and VREF to the last printed digit in 0.45 of the time, but at ss_cold one run of 25 (125
+C, sample 4, at 24.0 us in the search) and at ff_hot four of 33 (3.8 to 5.8 us, on the supply ramp)
+stopped at the bias npn. With 5e-4 and with 3e-4 one of those five stopped again. In the start-up
+block's bench (with the core) reltol 1e-3 stopped the run at 3.6 V and four samples, and in the DAC
+count at tt it moved the largest step by 8 uV. It is kept only in powerup_slow, whose two runs in
+the sign-off (tt with DVDD first, ss_cold at 3.6 V) and the other two of signoff sim at those
+corners ran through with the same figures as at 1e-4, in 0.65 to 0.74 of the time. xtrtol 2 in the powerups
+gave the same figures on the eight runs that ended, but its saving could not be told apart from the
+load of the other runs on the machine, and it was not taken. The DAC count takes steps of at most
+20 ns instead of 10 ns, which took a run at tt from 318 s to 265 s (two side by side) and moved the
+largest step by at most 2.4 uV on the seventeen runs of the sign-off (signoff sim dac at tt, and at
+ss_cold and ff_hot without samples).
+
 Stops at the bias npn
 ---------------------
 

@@ -324,7 +324,9 @@ yet. N1 below is taken up here.
        step. A first attempt at the circuit (the bias-good pull-up as one device, REL as a NOR
        against a current-source load, a weaker kon driver) ran the eight samples through, but was
        taken back when a fault build of the model bench then found a second operating point
-       (design notes, stops at the bias npn). Not mended; xtrtol and KLU are not back.
+       (design notes, stops at the bias npn). Not mended; xtrtol and KLU are not back. The start-up
+       block's bench no longer carries the core, and its eight samples at tt now run through
+       (design notes, run time).
      - rows avdd_monitor_rise_mismatch, avdd_monitor_fall_mismatch, dvdd_good_rise_mismatch and
        dvdd_good_fall_mismatch (startup_block at tt, eight samples)
    * - N11

@@ -111,10 +111,10 @@ The rows of the project's own configuration, from the design review, are:
 | loop_gain_1k | at least 55 dB | 58.6 dB | 57.5 dB | 58.4 dB | stb |
 | loop_crossover | at least 0.7 MHz | 0.93 MHz | 0.77 MHz | 1.12 MHz | stb |
 | rel_low_at_2v3 | at most 0.2 V | 0.0 V | 0.0 V | 0.0 V | startup |
-| avdd_monitor_rise (8 samples at tt) | 2.3 to 2.7 V | 2.580 V (2.519 to 2.600 V, **4 samples stopped**) | 2.609 V | 2.492 V | startup_block |
-| avdd_monitor_fall (8 samples at tt) | 2.3 to 2.7 V | 2.481 V (2.421 to 2.500 V, **4 samples stopped**) | 2.509 V | 2.400 V | startup_block |
-| dvdd_good_rise (8 samples at tt) | at most 1.06 V | 1.012 V (0.989 to 1.016 V, **4 samples stopped**) | 1.023 V | 0.978 V | startup_block |
-| dvdd_good_fall (8 samples at tt) | at least 0.92 V | 0.969 V (0.947 to 0.973 V, **4 samples stopped**) | 0.977 V | 0.940 V | startup_block |
+| avdd_monitor_rise (8 samples at tt) | 2.3 to 2.7 V | 2.580 V (2.519 to 2.600 V) | 2.609 V | 2.492 V | startup_block |
+| avdd_monitor_fall (8 samples at tt) | 2.3 to 2.7 V | 2.481 V (2.421 to 2.500 V) | 2.509 V | 2.400 V | startup_block |
+| dvdd_good_rise (8 samples at tt) | at most 1.06 V | 1.012 V (0.989 to 1.016 V) | 1.023 V | 0.978 V | startup_block |
+| dvdd_good_fall (8 samples at tt) | at least 0.92 V | 0.969 V (0.947 to 0.973 V) | 0.977 V | 0.940 V | startup_block |
 | dvdd_good_fall_high_avdd (AVDD 3.6 V) | at least 0.92 V | | 0.980 V | | startup_block |
 | shifter_floor (AVDD 2.7 and 3.6 V) | at most 0.9 V | 0.76 V | 0.86 V | 0.60 V | lvl_cross |
 | rel_low_avdd_ramp (logic-side REL) | at most 0.3 V | 0.0 V | 0.0 V | 0.0 V | startup_block |
@@ -123,9 +123,9 @@ The rows of the project's own configuration, from the design review, are:
 | avdd_late_ready, avdd_late_vref (DVDD first, 1 ms AVDD ramp) | READY after the search, 1.164 to 1.236 V | READY after the search, 1.2042 V | | | powerup_slow |
 | slow_ramp_cold_vref, slow_ramp_cold_residual (1 ms ramps, AVDD 3.6 V) | 1.164 to 1.236 V, at most 0.8 mV | | 1.2071 V, 0.293 mV | | powerup_slow |
 
-The start-up block's samples 1, 2, 5 and 6 at tt stopped with 'Timestep too small' at the bias
-npn (signoff/pending); the ranges in brackets are those of the samples that gave the figure before
-or without the stop. The 64 powerups of `make mismatch64` in the datasheet's run show that
+The ranges of the start-up block's eight samples in brackets come from signoff sim startup_block at
+tt on the commit that took the core out of that block's bench, where all eight ran through; in the
+run of commit 72c6bb6 four of them had stopped with 'Timestep too small' at the bias npn. The 64 powerups of `make mismatch64` in the datasheet's run show that
 vref_held_in_cal and vref_cal_excursion, which are judged on the nominal runs, reach up to 115 mV on
 mismatch samples (doc/datasheet.rst, Open items).
 
@@ -231,8 +231,8 @@ make powerup
 ```
 
 Run the tests, which are the unit tests of the measurement scripts and of the own rule check, the
-own rule check on every drawn block, and `signoff run` on every configuration in `signoff/`,
-followed by the pending list:
+own rule check on every drawn block, and `signoff run` on every configuration in `signoff/`, side
+by side with each one's output printed when all have ended, followed by the pending list:
 
 ```
 make test
