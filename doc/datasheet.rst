@@ -506,8 +506,8 @@ E to I (README, Results).
      - signoff sim startup_block at tt, ss_cold and ff_hot on commit 9adffcc
      - schematic
    * - L
-     - signoff sim startup_block at tt with 8 samples, on the commit that took the core out of the
-       start-up block's bench
+     - the .ci/run of commit 2c0eb2d on a clean clone (startup_block at tt, 8 samples), the first
+       with the core out of the start-up block's bench
      - schematic
 
 Typical characteristics

@@ -736,6 +736,15 @@ load of the other runs on the machine, and it was not taken. The DAC count takes
 largest step by at most 2.4 uV on the seventeen runs of the sign-off (signoff sim dac at tt, and at
 ss_cold and ff_hot without samples).
 
+The .ci/run of commit 2c0eb2d, which made these changes and starts the five configurations side by
+side (make test), took 78.9 minutes (4731 s) on a clean clone and exited 0 (bgr and bgr_loop open,
+every failure on the pending list; bgr_core, ota_pair and trim_dac passed). Its spec checks of
+signoff/bgr.toml took 4519 s against 6262 s in the run of 44fd2f3, and its runs about 590 minutes of
+one core (powerup 288, tc 105, DAC count 87, comparator bench 37, powerup_slow 28, start-up block
+14). The four configurations of the drawn blocks had ended within its first ten minutes. It is still
+over the 75 minutes that CI is held to. signoff queues the two powerup_slow runs, about 14 minutes
+each, after the powerups, the DAC count and tc, so they started 56 minutes in.
+
 Stops at the bias npn
 ---------------------
 

@@ -123,9 +123,10 @@ The rows of the project's own configuration, from the design review, are:
 | avdd_late_ready, avdd_late_vref (DVDD first, 1 ms AVDD ramp) | READY after the search, 1.164 to 1.236 V | READY after the search, 1.2042 V | | | powerup_slow |
 | slow_ramp_cold_vref, slow_ramp_cold_residual (1 ms ramps, AVDD 3.6 V) | 1.164 to 1.236 V, at most 0.8 mV | | 1.2071 V, 0.293 mV | | powerup_slow |
 
-The ranges of the start-up block's eight samples in brackets come from signoff sim startup_block at
-tt on the commit that took the core out of that block's bench, where all eight ran through; in the
-run of commit 72c6bb6 four of them had stopped with 'Timestep too small' at the bias npn. The 64 powerups of `make mismatch64` in the datasheet's run show that
+The ranges of the start-up block's eight samples in brackets come from the .ci/run of commit
+2c0eb2d, the first with the core out of that block's bench, where all eight ran through. In the run
+of commit 72c6bb6 four of them had stopped with 'Timestep too small' at the bias npn. The 64
+powerups of `make mismatch64` in the datasheet's run show that
 vref_held_in_cal and vref_cal_excursion, which are judged on the nominal runs, reach up to 115 mV on
 mismatch samples (doc/datasheet.rst, Open items).
 
@@ -239,10 +240,11 @@ make test
 ```
 
 `.ci/run` installs what is missing, builds everything from source and runs `make test`. It
-fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On a clean clone of commit 72c6bb6 on eight cores, with
-nothing else on the machine, the whole of it took 78.0 minutes, 72 of them (4339 s) the spec checks
-of signoff/bgr.toml. That is over the 75 minutes that it is held to and the 60 that the model's
-issue asked for, and under the 120 that CI allows (doc/design_notes.rst, run time).
+fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On a clean clone of commit 2c0eb2d on eight cores the
+whole of it took 78.9 minutes, 75 of them (4519 s) the spec checks of signoff/bgr.toml, with the
+other configurations run beside them. That is over the 75 minutes that it is held to and the 60
+that the model's issue asked for, and under the 120 that CI allows (doc/design_notes.rst, run
+time).
 
 The two slow power-ups of the sign-off run can also be run alone: `make powerup-slow` (both rails
 on 1 ms ramps at ss, -40 C, AVDD 3.6 V and DVDD 1.08 V) and `make powerup-avdd-late` (DVDD and the
