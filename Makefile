@@ -129,7 +129,8 @@ test: all unit own-rules
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/test/$$name.log; \
-	  [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || { echo "== signoff run $$config exited with status $$(cat build/test/$$name.status 2>/dev/null || echo unknown)"; status=1; }; \
+	  rc=$$(cat build/test/$$name.status 2>/dev/null || echo unknown); \
+	  [ "$$rc" = 0 ] || { echo "== signoff run $$config exited with status $$rc"; status=1; }; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -729,9 +729,9 @@ stopped at the bias npn. With 5e-4 and with 3e-4 one of those five stopped again
 block's bench (with the core) reltol 1e-3 stopped the run at 3.6 V and four samples, and in the DAC
 count at tt it moved the largest step by 8 uV. It is kept only in powerup_slow, whose two runs in
 the sign-off (tt with DVDD first, ss_cold at 3.6 V) and the other two of signoff sim at those
-corners ran through with the same figures as at 1e-4, in 0.65 to 0.74 of the time. xtrtol 2 in the powerups
-gave the same figures on the eight runs that ended, but its saving could not be told apart from the
-load of the other runs on the machine, and it was not taken. The DAC count takes steps of at most
+corners ran through with the same figures as at 1e-4, in 0.65 to 0.74 of the time. xtrtol 2 in the
+powerups gave the same figures on the eight runs that ended, but its saving could not be told apart
+from the load of the other runs on the machine, and it was not taken. The DAC count takes steps of at most
 20 ns instead of 10 ns, which took a run at tt from 318 s to 265 s (two side by side) and moved the
 largest step by at most 2.4 uV on the seventeen runs of the sign-off (signoff sim dac at tt, and at
 ss_cold and ff_hot without samples).
